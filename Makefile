@@ -1,0 +1,63 @@
+# ------------------------------------------------------------------
+# Makefile   build and sign off the phase sampler
+# ------------------------------------------------------------------
+
+PYTHON   ?= python3
+PDK_ROOT ?= /opt/pdk
+PDK      ?= sky130A
+XSCHEMRC := $(PDK_ROOT)/$(PDK)/libs.tech/xschem/xschemrc
+MAGICRC  := $(PDK_ROOT)/$(PDK)/libs.tech/magic/$(PDK).magicrc
+
+CELLS    := sampler_core buffer nor_sr_latch phase_sampler
+NETLISTS := $(CELLS:%=build/netlist/%.spice)
+
+.PHONY: all netlists devices layout signoff test clean
+
+all: layout netlists
+
+# ------------------------------------------------------------------
+# Netlists
+# ------------------------------------------------------------------
+
+netlists: $(NETLISTS)
+
+build/netlist/%.spice: xschem/%.sch $(wildcard xschem/*.sch xschem/*.sym)
+	mkdir -p build/netlist $(HOME)/.xschem
+	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set lvs_netlist 1; set undo_type memory' \
+	    -o build/netlist -N $*.spice $<
+	test -s $@
+
+# ------------------------------------------------------------------
+# Device cells
+# ------------------------------------------------------------------
+
+devices: build/devices/stamp
+
+build/devices/stamp: magic/devices.tcl $(wildcard kauprim/layout/*.py)
+	mkdir -p build/devices
+	$(PYTHON) -m kauprim.layout.sampler --device-list build/devices/list.txt
+	cd build/devices && magic -dnull -noconsole -rcfile $(MAGICRC) ../../magic/devices.tcl < /dev/null
+	touch $@
+
+# ------------------------------------------------------------------
+# Layout
+# ------------------------------------------------------------------
+
+layout: build/gds/phase_sampler.gds
+
+build/gds/phase_sampler.gds: build/devices/stamp $(wildcard kauprim/layout/*.py)
+	mkdir -p build/gds
+	$(PYTHON) -m kauprim.layout.sampler --devices build/devices --output $@
+
+# ------------------------------------------------------------------
+# Sign-off and tests
+# ------------------------------------------------------------------
+
+signoff: layout netlists
+	signoff run signoff/phase_sampler.toml
+
+test: layout netlists
+	$(PYTHON) -m pytest -q
+
+clean:
+	rm -rf build

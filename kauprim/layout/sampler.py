@@ -1,0 +1,384 @@
+# ------------------------------------------------------------------
+# sampler.py   floorplan and wiring of the phase sampler
+# ------------------------------------------------------------------
+
+import argparse
+import json
+import sys
+from dataclasses import dataclass, field
+from pathlib import Path
+
+import klayout.db as db
+
+from .devices import DeviceSize, read_cell
+from .rings import tap_ring, via1, via2
+from .tech import DBU, LAYERS, TAP_WIDTH, VIA1_PAD_X, LayoutError, box, check_kit, label
+
+TOP = "phase_sampler"
+
+NMOS_1 = DeviceSize("nfet_01v8_lvt", 1.0, 0.15)
+PMOS_LATCH = DeviceSize("pfet_01v8_lvt", 2.0, 0.35)
+PMOS_CLOCK = DeviceSize("pfet_01v8_lvt", 2.0, 0.5)
+PMOS_BUFFER = DeviceSize("pfet_01v8_lvt", 0.42, 0.35)
+PMOS_GATE = DeviceSize("pfet_01v8_lvt", 1.0, 0.35)
+
+MIRROR = {"san": "sap", "san_buf": "sap_buf", "mid_l": "mid_r", "Q": "QB", "pa": "pb", "INP": "INN"}
+MIRROR.update({right: left for left, right in list(MIRROR.items())})
+
+# ------------------------------------------------------------------
+# Floorplan
+# ------------------------------------------------------------------
+
+# Each row lists its left half from the outer end to the axis as
+# (left name, right name, size, drain, gate, source) of the left device.
+# The right half is its mirror image with the nets of MIRROR.
+
+ROWS = [
+    ("core_p", "VDD", [
+        ("DPL", "DPR", PMOS_LATCH, "VDD", "VDD", "VDD"),
+        ("xcore.MPL", "xcore.MPR", PMOS_LATCH, "san", "sap", "vlat"),
+        ("xcore.MCLK.a", "xcore.MCLK.b", PMOS_CLOCK, "vlat", "clkg", "VDD"),
+    ]),
+    ("core_n", "VSS", [
+        ("DNL", "DNR", NMOS_1, "VSS", "VSS", "VSS"),
+        ("xcore.MRL", "xcore.MRR", NMOS_1, "san", "clkg", "VSS"),
+        ("xcore.MINP", "xcore.MINN", NMOS_1, "san", "INP", "VSS"),
+        ("xcore.MNL", "xcore.MNR", NMOS_1, "san", "sap", "VSS"),
+    ]),
+    ("logic_n", "VSS", [
+        ("xbufl.MN1", "xbufr.MN1", NMOS_1, "mid_l", "san", "VSS"),
+        ("xbufl.MN2", "xbufr.MN2", NMOS_1, "san_buf", "mid_l", "VSS"),
+        ("xsr.MNA1", "xsr.MNB1", NMOS_1, "Q", "san_buf", "VSS"),
+        ("xsr.MNA2", "xsr.MNB2", NMOS_1, "Q", "QB", "VSS"),
+        ("MCKN.a", "MCKN.b", NMOS_1, "clkg", "CLK", "VSS"),
+    ]),
+    ("logic_p", "VDD", [
+        ("xbufl.MP1", "xbufr.MP1", PMOS_BUFFER, "mid_l", "san", "VDD"),
+        ("xbufl.MP2", "xbufr.MP2", PMOS_BUFFER, "san_buf", "mid_l", "VDD"),
+        ("xsr.MPA1", "xsr.MPB1", PMOS_GATE, "pa", "san_buf", "VDD"),
+        ("xsr.MPA2", "xsr.MPB2", PMOS_GATE, "Q", "QB", "pa"),
+        ("MCKP.a", "MCKP.b", PMOS_GATE, "clkg", "CLK", "VDD"),
+    ]),
+]
+
+# Vertical met3 trunks join a net's tracks in different channels. A
+# net on the axis has one trunk at x = 0 or a mirrored pair.
+
+TRUNKS = {
+    "CLK": [0],
+    "clkg": [-700, 700],
+    "Q": [-1400], "QB": [1400],
+    "san": [-2100], "sap": [2100],
+    "san_buf": [-2800], "sap_buf": [2800],
+    "mid_l": [-3500], "mid_r": [3500],
+    "VDD": [-4200, 4200],
+    "VSS": [-4900, 4900],
+}
+
+PORTS = ["CLK", "INP", "INN", "Q", "QB", "VDD", "VSS"]
+
+CELL_GAP = 300
+TRACK_CLEAR = 450
+TRACK_PITCH = 600
+TRACK_WIDTH = 300
+TRACK_MARGIN = 200
+TRACK_SPACE = 350
+RING_CLEAR = 700
+RING_SIDE_CLEAR = 900
+RING_GAP = 1200
+TRUNK_WIDTH = 400
+TRUNK_END = 200
+
+
+@dataclass
+class Placement:
+    name: str
+    size: DeviceSize
+    drain: str
+    gate: str
+    source: str
+    mirrored: bool
+    x: int = 0
+    y: int = 0
+    row: str = ""
+
+
+@dataclass
+class Channel:
+    row: str
+    ring_net: str
+    edge: int
+    direction: int
+    pins: dict = field(default_factory=dict)
+    tracks: dict = field(default_factory=dict)
+
+    def add(self, net, x, y):
+        self.pins.setdefault(net, []).append((x, y))
+
+    def track_y(self, index):
+        return self.edge + self.direction * (TRACK_CLEAR + index * TRACK_PITCH)
+
+    @property
+    def depth(self):
+        used = max(self.tracks.values(), default=-1) + 1
+        return TRACK_CLEAR + max(used - 1, 0) * TRACK_PITCH + RING_CLEAR
+
+
+def expand_rows():
+    rows = []
+    for row, ring_net, half in ROWS:
+        left, right = [], []
+        for left_name, right_name, size, drain, gate, source in half:
+            left.append(Placement(left_name, size, drain, gate, source, False, row=row))
+            right.append(Placement(right_name, size, *(MIRROR.get(net, net) for net in (drain, gate, source)),
+                                   True, row=row))
+        rows.append((row, ring_net, left + right[::-1]))
+    return rows
+
+
+def device_sizes():
+    return sorted({placement.size for _, _, row in expand_rows() for placement in row}, key=lambda size: size.name)
+
+
+# ------------------------------------------------------------------
+# Track assignment
+# ------------------------------------------------------------------
+
+def intervals(channel, ring_sides):
+    spans = {}
+    for net, pins in channel.pins.items():
+        xs = [x for x, _ in pins] + TRUNKS.get(net, [])
+        if net == channel.ring_net:
+            xs += list(ring_sides)
+        spans[net] = (min(xs) - TRACK_MARGIN, max(xs) + TRACK_MARGIN)
+    return spans
+
+
+def assign_tracks(channel, ring_sides):
+    spans = intervals(channel, ring_sides)
+    occupied = {}
+
+    def fits(index, span):
+        return all(span[1] + TRACK_SPACE <= other[0] or other[1] + TRACK_SPACE <= span[0]
+                   for other in occupied.get(index, []))
+
+    groups = []
+    for net in sorted(spans, key=lambda net: (min(net, MIRROR.get(net, net)), net)):
+        group = tuple(sorted({net, MIRROR.get(net, net)} & set(spans)))
+        if group not in groups:
+            groups.append(group)
+
+    for group in groups:
+        members = [spans[net] for net in group]
+        index = 0
+        while not all(fits(index, span) for span in members) or (
+                len(members) == 2 and not separate(*members)):
+            if len(members) == 2 and not separate(*members) and fits(index, members[0]) and fits(index + 1, members[1]):
+                break
+            index += 1
+        if len(members) == 2 and not separate(*members):
+            placements = [(group[0], index), (group[1], index + 1)]
+        else:
+            placements = [(net, index) for net in group]
+        for net, track in placements:
+            channel.tracks[net] = track
+            occupied.setdefault(track, []).append(spans[net])
+    return spans
+
+
+def separate(first, second):
+    return first[1] + TRACK_SPACE <= second[0] or second[1] + TRACK_SPACE <= first[0]
+
+
+# ------------------------------------------------------------------
+# Drawing
+# ------------------------------------------------------------------
+
+def build(folder, kit="sky130A"):
+    check_kit(kit)
+    layout = db.Layout()
+    layout.dbu = DBU
+    top = layout.create_cell(TOP)
+
+    cells = {size: read_cell(layout, folder, size) for size in device_sizes()}
+    record = {"devices": [], "rings": [], "ports": {}}
+    trunk_spans = {}
+    y_cursor = 0
+
+    for row, ring_net, placements in expand_rows():
+        y_cursor = draw_row(top, cells, row, ring_net, placements, y_cursor, record, trunk_spans)
+        y_cursor -= RING_GAP
+
+    for net, (low, high) in sorted(trunk_spans.items()):
+        for x in TRUNKS[net]:
+            half = TRUNK_WIDTH // 2
+            box(top, "met3", x - half, low - TRUNK_END, x + half, high + TRUNK_END)
+        record["trunks"] = record.get("trunks", {})
+        record["trunks"][net] = {"x": TRUNKS[net], "low": low, "high": high}
+
+    for port in PORTS:
+        if port in trunk_spans:
+            low, high = trunk_spans[port]
+            x, y = TRUNKS[port][0], snap((low + high) // 2)
+            label(top, "met3", port, x, y)
+            record["ports"][port] = {"layer": "met3", "x": x, "y": y}
+        elif port in record["tracks"]:
+            x, y = record["tracks"][port]
+            label(top, "met2", port, x, y, half=100)
+            record["ports"][port] = {"layer": "met2", "x": x, "y": y}
+        else:
+            raise LayoutError(f"port {port} has no wire to carry its label")
+
+    record["bbox_um"] = [value * DBU for value in (top.bbox().left, top.bbox().bottom, top.bbox().right, top.bbox().top)]
+    return layout, top, record
+
+
+def snap(value):
+    return value - value % 5
+
+
+def draw_row(top, cells, row, ring_net, placements, y_top, record, trunk_spans):
+    widths = [cells[placement.size][1].bbox.width() for placement in placements]
+    total = sum(widths) + CELL_GAP * (len(placements) - 1)
+    if total % 10:
+        raise LayoutError(f"row {row} is {total} nm wide, which cannot be centred on the 5 nm grid")
+
+    # place cells with their diffusions bottom-aligned at y = 0
+    cursor = -total // 2
+    for placement, width in zip(placements, widths):
+        terminals = cells[placement.size][1]
+        placement.x = cursor + width // 2 - (terminals.bbox.left + terminals.bbox.right) // 2
+        if placement.mirrored:
+            placement.x = cursor + width // 2 + (terminals.bbox.left + terminals.bbox.right) // 2
+        placement.y = -terminals.diff.bottom
+        cursor += width + CELL_GAP
+
+    below = Channel(row, ring_net, min(placement.y + cells[placement.size][1].bbox.bottom for placement in placements), -1)
+    above = Channel(row, ring_net, max(placement.y + cells[placement.size][1].bbox.top for placement in placements), 1)
+
+    stubs = []
+    for placement in placements:
+        terminals = cells[placement.size][1]
+        transform = db.Trans(db.Trans.M90 if placement.mirrored else db.Trans.R0, placement.x, placement.y)
+        gate = terminals.gate.transformed(transform)
+        source = terminals.source.transformed(transform)
+        drain = terminals.drain.transformed(transform)
+        above.add(placement.gate, gate.center().x, gate.top)
+        below.add(placement.source, source.center().x, source.bottom)
+        below.add(placement.drain, drain.center().x, drain.bottom)
+        stubs += [(placement.gate, gate, above), (placement.source, source, below), (placement.drain, drain, below)]
+
+    # ring centre line around both channels
+    device_left = min(placement.x - max(abs(cells[placement.size][1].bbox.left), abs(cells[placement.size][1].bbox.right))
+                      for placement in placements)
+    ring_left, ring_right = device_left - RING_SIDE_CLEAR, -(device_left - RING_SIDE_CLEAR)
+    for channel in (below, above):
+        assign_tracks(channel, (ring_left, ring_right))
+
+    ring_top = above.edge + above.depth
+    shift = y_top - TAP_WIDTH // 2 - ring_top
+    for placement in placements:
+        placement.y += shift
+    for channel in (below, above):
+        channel.edge += shift
+        channel.pins = {net: [(x, y + shift) for x, y in pins] for net, pins in channel.pins.items()}
+    ring_top += shift
+    ring_bottom = below.edge - below.depth
+
+    tap_ring(top, "ptap" if ring_net == "VSS" else "ntap", ring_left, ring_bottom, ring_right, ring_top)
+    record["rings"].append({"row": row, "kind": "ptap" if ring_net == "VSS" else "ntap", "net": ring_net,
+                            "centre_line": [ring_left, ring_bottom, ring_right, ring_top]})
+
+    # device instances and implant bands
+    for placement in placements:
+        cell = cells[placement.size][0]
+        transform = db.Trans(db.Trans.M90 if placement.mirrored else db.Trans.R0, placement.x, placement.y)
+        top.insert(db.CellInstArray(cell.cell_index(), transform))
+        record["devices"].append({"name": placement.name, "cell": placement.size.name, "row": row,
+                                  "x": placement.x, "y": placement.y, "mirrored": placement.mirrored,
+                                  "w": placement.size.w, "l": placement.size.l, "kind": placement.size.kind,
+                                  "drain": placement.drain, "gate": placement.gate, "source": placement.source})
+    bands(top, cells, placements)
+
+    # stubs, vias and tracks
+    for net, pad, channel in stubs:
+        pad = pad.moved(0, shift)
+        x = pad.center().x
+        y = channel.track_y(channel.tracks[net])
+        half = VIA1_PAD_X // 2
+        if channel.direction < 0:
+            box(top, "met1", x - half, y, x + half, pad.bottom + 100)
+        else:
+            box(top, "met1", x - half, pad.top - 100, x + half, y)
+        via1(top, x, y)
+
+    spans_by_channel = [(channel, intervals(channel, (ring_left, ring_right))) for channel in (below, above)]
+    record.setdefault("tracks", {})
+    for channel, spans in spans_by_channel:
+        record.setdefault("channels", []).append({
+            "row": row, "side": "below" if channel.direction < 0 else "above",
+            "tracks": {net: {"index": channel.tracks[net], "y": channel.track_y(channel.tracks[net]),
+                             "span": list(spans[net])} for net in sorted(spans)}})
+        for net, (low, high) in spans.items():
+            y = channel.track_y(channel.tracks[net])
+            box(top, "met2", low, y - TRACK_WIDTH // 2, high, y + TRACK_WIDTH // 2)
+            record["tracks"].setdefault(net, (snap((low + high) // 2), y))
+            for x in TRUNKS.get(net, []):
+                via2(top, x, y)
+                low_y, high_y = trunk_spans.get(net, (y, y))
+                trunk_spans[net] = (min(low_y, y), max(high_y, y))
+            if net == channel.ring_net:
+                for x in (ring_left, ring_right):
+                    via1(top, x, y)
+
+    return ring_bottom - TAP_WIDTH // 2
+
+
+def bands(top, cells, placements):
+    """One implant and one LVT band over the row, so no gap between cells breaks a spacing rule."""
+    layout = top.layout()
+    for name in ("nsdm", "psdm", "lvtn"):
+        index = layout.find_layer(*LAYERS[name])
+        if index is None:
+            continue
+        region = db.Region()
+        for placement in placements:
+            cell = cells[placement.size][0]
+            transform = db.Trans(db.Trans.M90 if placement.mirrored else db.Trans.R0, placement.x, placement.y)
+            region.insert(db.Region(cell.begin_shapes_rec(index)).transformed(transform))
+        if not region.is_empty():
+            extent = region.bbox()
+            box(top, name, extent.left, extent.bottom, extent.right, extent.top)
+
+
+# ------------------------------------------------------------------
+# Command line
+# ------------------------------------------------------------------
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python -m kauprim.layout.sampler")
+    parser.add_argument("--device-list", help="write the device cells that Magic must draw")
+    parser.add_argument("--devices", help="folder of device GDS files")
+    parser.add_argument("--output", help="GDS to write")
+    parser.add_argument("--kit", default="sky130A")
+    options = parser.parse_args(argv)
+    check_kit(options.kit)
+
+    if options.device_list:
+        Path(options.device_list).write_text("".join(size.listing() + "\n" for size in device_sizes()))
+    if options.output:
+        if not options.devices:
+            parser.error("--output needs --devices")
+        layout, top, record = build(options.devices, options.kit)
+        output = Path(options.output)
+        output.parent.mkdir(parents=True, exist_ok=True)
+        layout.write(str(output))
+        output.with_suffix(".json").write_text(json.dumps(record, indent=1, default=str) + "\n")
+    return 0
+
+
+if __name__ == "__main__":
+    try:
+        sys.exit(main())
+    except LayoutError as error:
+        sys.exit(f"sampler: {error}")

@@ -1,0 +1,98 @@
+# ------------------------------------------------------------------
+# tech.py   SKY130 layers, grid and rule values
+# ------------------------------------------------------------------
+
+import klayout.db as db
+
+KITS = ("sky130A",)
+
+DBU  = 0.001
+GRID = 5
+
+# ------------------------------------------------------------------
+# Layers (GDS number, datatype)
+# ------------------------------------------------------------------
+
+LAYERS = {
+    "nwell":  (64, 20),
+    "diff":   (65, 20),
+    "tap":    (65, 44),
+    "poly":   (66, 20),
+    "licon":  (66, 44),
+    "li":     (67, 20),
+    "mcon":   (67, 44),
+    "met1":   (68, 20),
+    "via1":   (68, 44),
+    "met2":   (69, 20),
+    "via2":   (69, 44),
+    "met3":   (70, 20),
+    "nsdm":   (93, 44),
+    "psdm":   (94, 20),
+    "npc":    (95, 20),
+    "lvtn":   (125, 44),
+}
+
+LABELS = {
+    "met1": ((68, 5), (68, 16)),
+    "met2": ((69, 5), (69, 16)),
+    "met3": ((70, 5), (70, 16)),
+}
+
+# ------------------------------------------------------------------
+# Rule values in nm
+# ------------------------------------------------------------------
+
+RULES = {
+    "nfet_01v8_lvt": {"w_min": 420, "l_min": 150},
+    "pfet_01v8_lvt": {"w_min": 420, "l_min": 350},
+}
+
+TAP_WIDTH       = 410
+LICON           = 170
+LICON_PITCH     = 340
+MCON            = 170
+MCON_PITCH      = 360
+VIA1            = 150
+VIA1_PAD_X      = 260
+VIA1_PAD_Y      = 320
+VIA2            = 200
+VIA2_PAD_MET2   = 300
+VIA2_PAD_MET3   = 400
+IMPLANT_MARGIN  = 125
+NWELL_MARGIN    = 180
+
+
+class LayoutError(ValueError):
+    """A generator was asked for something the kit or the project does not allow."""
+
+
+def check_kit(kit):
+    if kit not in KITS:
+        raise LayoutError(f"unknown kit {kit!r}: the generators know {', '.join(KITS)}")
+
+
+def on_grid(*values):
+    for value in values:
+        if value % GRID:
+            raise LayoutError(f"coordinate {value} nm is off the {GRID} nm grid")
+
+
+def layer(layout, name):
+    number, datatype = LAYERS[name]
+    return layout.layer(number, datatype)
+
+
+def box(cell, name, left, bottom, right, top):
+    on_grid(left, bottom, right, top)
+    if right <= left or top <= bottom:
+        raise LayoutError(f"empty {name} box ({left}, {bottom}; {right}, {top})")
+    cell.shapes(layer(cell.layout(), name)).insert(db.Box(left, bottom, right, top))
+
+
+def label(cell, metal, text, x, y, half=150):
+    on_grid(x, y)
+    text_layer, pin_layer = LABELS[metal]
+    layout = cell.layout()
+    cell.shapes(layout.layer(*pin_layer)).insert(db.Box(x - half, y - half, x + half, y + half))
+    cell.shapes(layout.layer(*text_layer)).insert(db.Text(text, x, y))
+    cell.shapes(layout.layer(*pin_layer)).insert(db.Text(text, x, y))

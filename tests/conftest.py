@@ -1,0 +1,34 @@
+# ------------------------------------------------------------------
+# conftest.py   shared fixtures for the tests
+# ------------------------------------------------------------------
+
+import json
+import subprocess
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parent.parent
+BUILD = ROOT / "build"
+
+
+def make(target):
+    subprocess.run(["make", "-C", str(ROOT), target], check=True, capture_output=True, text=True)
+
+
+@pytest.fixture(scope="session")
+def sampler_gds():
+    path = BUILD / "gds" / "phase_sampler.gds"
+    if not path.is_file():
+        make("layout")
+    return path
+
+
+@pytest.fixture(scope="session")
+def sampler_record(sampler_gds):
+    return json.loads(sampler_gds.with_suffix(".json").read_text())
+
+
+@pytest.fixture(scope="session")
+def device_folder(sampler_gds):
+    return BUILD / "devices"

@@ -1,0 +1,52 @@
+# kauprim
+
+kauprim is a Python 3.11 library of SKY130 layout primitives and the phase sampler built from
+them. The sampler is the modified sense-amplifier flip-flop of the deep-subthreshold
+frequency-to-digital converter literature, followed by a NOR SR latch, and runs from 0.6 V with
+nfet_01v8_lvt and pfet_01v8_lvt devices. Schematics are drawn in xschem, device cells come from
+Magic's sky130 generators, and the cell is placed and wired in klayout.db.
+
+## 1. Commands
+
+Both commands do all set-up on a fresh machine, installing the Python packages of
+pyproject.toml on first use.
+
+| Command | What it does |
+|---|---|
+| `make signoff` | builds every netlist and layout from source and signs the block off |
+| `make test` | builds the same views and runs the tests with pytest |
+
+CI runs `.ci/run`, which installs the system packages it needs, runs both commands and prints
+signoff/pending.
+
+## 2. Tools
+
+The flow needs these tools on PATH, with the sky130A kit under `$PDK_ROOT`.
+
+| Tool | Used for |
+|---|---|
+| xschem | netlists of the schematics, with the kit's xschemrc |
+| Magic | device cells from the kit's generators |
+| ngspice | testbenches and the schematic transients of the tests |
+| KLayout (Python module klayout) | the layout generators |
+| signoff | sign-off: DRC, LVS, extraction and the specification rows |
+
+`signoff run signoff/phase_sampler.toml` is the project's sign-off. Only a run whose last line
+is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in
+signoff/pending, which holds every row, cell and fault of the specification not built or not
+met yet, each with its reason.
+
+## 3. Layout of the repository
+
+| Path | Contents |
+|---|---|
+| xschem/ | schematics and symbols |
+| magic/devices.tcl | device cells from the sky130 generators |
+| kauprim/layout/ | klayout.db generators and the sampler floorplan |
+| signoff/ | sign-off configuration, the specification's limits and the pending list |
+| doc/ | design review table |
+| tests/ | pytest files, with cases/ for inputs written here and fixtures/ for files from elsewhere |
+
+Build products go to build/ and are never committed. The limits file
+signoff/phase_sampler.limits.toml is an unchanged copy of the locked specification, refreshed
+with `rsync -rl --exclude pending ../shared/lock/ .`.

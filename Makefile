@@ -11,9 +11,22 @@ MAGICRC  := $(PDK_ROOT)/$(PDK)/libs.tech/magic/$(PDK).magicrc
 CELLS    := sampler_core buffer nor_sr_latch phase_sampler
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 
-.PHONY: all netlists devices layout signoff test clean
+.PHONY: all setup netlists devices layout signoff test clean
 
 all: layout netlists
+
+# ------------------------------------------------------------------
+# Python packages
+# ------------------------------------------------------------------
+
+SETUP := build/setup.stamp
+
+setup: $(SETUP)
+
+$(SETUP): pyproject.toml
+	mkdir -p build
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check -e ".[test]"
+	touch $@
 
 # ------------------------------------------------------------------
 # Netlists
@@ -33,7 +46,7 @@ build/netlist/%.spice: xschem/%.sch $(wildcard xschem/*.sch xschem/*.sym)
 
 devices: build/devices/stamp
 
-build/devices/stamp: magic/devices.tcl $(wildcard kauprim/layout/*.py)
+build/devices/stamp: magic/devices.tcl $(wildcard kauprim/layout/*.py) $(SETUP)
 	mkdir -p build/devices
 	$(PYTHON) -m kauprim.layout.sampler --device-list build/devices/list.txt
 	cd build/devices && magic -dnull -noconsole -rcfile $(MAGICRC) ../../magic/devices.tcl < /dev/null

@@ -209,3 +209,14 @@ def test_pmos_length_floor_in_floorplan():
     for size in sampler.device_sizes():
         if size.is_pmos:
             assert size.l >= 0.35
+
+
+@pytest.mark.xfail(reason="listed miss: the cross-coupled san and sap share a channel on adjacent tracks, "
+                          "so their wiring is not mirror-exact", strict=False)
+def test_mirror_nets_share_track_heights(sampler_record):
+    for channel in sampler_record["channels"]:
+        tracks = channel["tracks"]
+        for net, track in tracks.items():
+            mirror = sampler.MIRROR.get(net)
+            if mirror in tracks:
+                assert track["y"] == tracks[mirror]["y"], (channel["row"], channel["side"], net)

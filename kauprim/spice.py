@@ -1,0 +1,120 @@
+# ------------------------------------------------------------------
+# spice.py   ngspice runner for benches and studies
+# ------------------------------------------------------------------
+
+import os
+import re
+import shutil
+import subprocess
+from pathlib import Path
+
+KITS    = ("sky130A",)
+CORNERS = ("tt", "ss", "ff", "sf", "fs")
+
+# The kit's ngspice settings, with the thread count pinned so that runs
+# sharing a machine stay independent of each other.
+SPICEINIT = """\
+set num_threads=1
+set ngbehavior=hsa
+set ng_nomodcheck
+"""
+
+FIGURE = re.compile(r"^\s*([A-Za-z_][^\s=]*)\s*=\s*(\S+)((?:\s+\w+=\s*\S+)*)\s*$")
+ERROR  = re.compile(r"^\s*(error|fatal)\b|simulation interrupted|timestep too small|aborted",
+                    re.IGNORECASE)
+
+
+class SpiceError(RuntimeError):
+    pass
+
+
+# ------------------------------------------------------------------
+# Models
+# ------------------------------------------------------------------
+
+def pdk_root():
+    return Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
+
+
+def model_lib(corner, kit="sky130A"):
+    if kit not in KITS:
+        raise SpiceError(f"unknown kit {kit!r}: the runner knows {', '.join(KITS)}")
+    if corner not in CORNERS:
+        raise SpiceError(f"unknown process corner {corner!r}: expected one of {', '.join(CORNERS)}")
+
+    path = pdk_root() / kit / "libs.tech" / "combined" / "sky130.lib.spice"
+    if not path.is_file():
+        raise SpiceError(f"model library {path} is missing")
+    return f".lib {path} {corner}"
+
+
+# ------------------------------------------------------------------
+# Output parsing
+# ------------------------------------------------------------------
+
+def parse_figures(text):
+    """Return the numeric figures and the garbled ones, keyed by lower-case name."""
+    numbers, garbled = {}, {}
+    for line in text.splitlines():
+        match = FIGURE.match(line)
+        if not match:
+            continue
+        name, value = match.group(1).lower(), match.group(2)
+        try:
+            numbers[name] = float(value)
+            garbled.pop(name, None)
+        except ValueError:
+            garbled[name] = value
+            numbers.pop(name, None)
+    return numbers, garbled
+
+
+def error_lines(text):
+    return [line.strip() for line in text.splitlines() if ERROR.search(line)]
+
+
+# ------------------------------------------------------------------
+# Run
+# ------------------------------------------------------------------
+
+def run(deck, folder, timeout, figures=(), name="deck", ngspice="ngspice"):
+    """Run one deck with ngspice -b in its own new folder and return its figures."""
+    program = shutil.which(ngspice)
+    if program is None:
+        raise SpiceError(f"{ngspice} is not on PATH")
+
+    folder = Path(folder)
+    if folder.exists() and any(folder.iterdir()):
+        raise SpiceError(f"run folder {folder} is not empty")
+    folder.mkdir(parents=True, exist_ok=True)
+
+    deck_file = folder / f"{name}.sp"
+    deck_file.write_text(deck)
+    (folder / ".spiceinit").write_text(SPICEINIT)
+
+    env = dict(os.environ, OMP_NUM_THREADS="1")
+    try:
+        result = subprocess.run([program, "-b", deck_file.name], cwd=folder, env=env,
+                                stdin=subprocess.DEVNULL, capture_output=True, text=True,
+                                timeout=timeout)
+    except subprocess.TimeoutExpired:
+        raise SpiceError(f"{deck_file} did not finish within {timeout} s") from None
+
+    (folder / f"{name}.log").write_text(result.stdout)
+    (folder / f"{name}.err").write_text(result.stderr)
+
+    errors = error_lines(result.stdout + "\n" + result.stderr)
+    if result.returncode != 0:
+        detail = "; ".join(errors[:3]) or f"see {name}.err"
+        raise SpiceError(f"ngspice exited with {result.returncode} on {deck_file}: {detail}")
+    if errors:
+        raise SpiceError(f"ngspice reported an error on {deck_file}: {'; '.join(errors[:3])}")
+
+    numbers, garbled = parse_figures(result.stdout)
+    for figure in figures:
+        key = figure.lower()
+        if key in garbled:
+            raise SpiceError(f"figure {figure} is not a number ({garbled[key]!r}) in {deck_file}")
+        if key not in numbers:
+            raise SpiceError(f"figure {figure} is absent from the output of {deck_file}")
+    return numbers

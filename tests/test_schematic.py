@@ -1,0 +1,284 @@
+# ------------------------------------------------------------------
+# test_schematic.py   cell netlists and phase sampler transients
+# ------------------------------------------------------------------
+
+import pytest
+
+from kauprim import spice
+
+from conftest import ROOT, make
+
+NETLIST = ROOT / "build" / "netlist"
+CELLS   = ("sampler_core", "buffer", "nor_sr_latch", "phase_sampler")
+
+# ------------------------------------------------------------------
+# Reference tables
+# ------------------------------------------------------------------
+
+PINS = {
+    "sampler_core":  "clkg INP INN san sap VDD VSS",
+    "buffer":        "A Y VDD VSS",
+    "nor_sr_latch":  "S R QL QLB VDD VSS",
+    "phase_sampler": "CLK INP INN Q QB VDD VSS",
+}
+
+# name, kind, drain, gate, source, bulk, W um, L um
+DEVICES = {
+    "sampler_core": [
+        ("MCLK", "pfet", "vlat", "clkg", "VDD",  "VDD", 4,    0.5),
+        ("MPL",  "pfet", "san",  "sap",  "vlat", "VDD", 2,    0.35),
+        ("MPR",  "pfet", "sap",  "san",  "vlat", "VDD", 2,    0.35),
+        ("MNL",  "nfet", "san",  "sap",  "VSS",  "VSS", 1,    0.15),
+        ("MNR",  "nfet", "sap",  "san",  "VSS",  "VSS", 1,    0.15),
+        ("MINP", "nfet", "san",  "INP",  "VSS",  "VSS", 1,    0.15),
+        ("MINN", "nfet", "sap",  "INN",  "VSS",  "VSS", 1,    0.15),
+        ("MRL",  "nfet", "san",  "clkg", "VSS",  "VSS", 1,    0.15),
+        ("MRR",  "nfet", "sap",  "clkg", "VSS",  "VSS", 1,    0.15),
+    ],
+    "buffer": [
+        ("MN1",  "nfet", "mid",  "A",    "VSS",  "VSS", 1,    0.15),
+        ("MP1",  "pfet", "mid",  "A",    "VDD",  "VDD", 0.42, 0.35),
+        ("MN2",  "nfet", "Y",    "mid",  "VSS",  "VSS", 1,    0.15),
+        ("MP2",  "pfet", "Y",    "mid",  "VDD",  "VDD", 0.42, 0.35),
+    ],
+    "nor_sr_latch": [
+        ("MNA1", "nfet", "QL",   "R",    "VSS",  "VSS", 1,    0.15),
+        ("MNA2", "nfet", "QL",   "QLB",  "VSS",  "VSS", 1,    0.15),
+        ("MPA1", "pfet", "pa",   "R",    "VDD",  "VDD", 1,    0.35),
+        ("MPA2", "pfet", "QL",   "QLB",  "pa",   "VDD", 1,    0.35),
+        ("MNB1", "nfet", "QLB",  "S",    "VSS",  "VSS", 1,    0.15),
+        ("MNB2", "nfet", "QLB",  "QL",   "VSS",  "VSS", 1,    0.15),
+        ("MPB1", "pfet", "pb",   "S",    "VDD",  "VDD", 1,    0.35),
+        ("MPB2", "pfet", "QLB",  "QL",   "pb",   "VDD", 1,    0.35),
+    ],
+    "phase_sampler": [
+        ("MCKN", "nfet", "clkg", "CLK",  "VSS",  "VSS", 2,    0.15),
+        ("MCKP", "pfet", "clkg", "CLK",  "VDD",  "VDD", 2,    0.35),
+    ],
+}
+
+# name, cell, nodes in pin order
+INSTANCES = [
+    ("xcore", "sampler_core", "clkg INP INN san sap VDD VSS"),
+    ("xbufl", "buffer",       "san san_buf VDD VSS"),
+    ("xbufr", "buffer",       "sap sap_buf VDD VSS"),
+    ("xsr",   "nor_sr_latch", "sap_buf san_buf Q QB VDD VSS"),
+]
+
+# ------------------------------------------------------------------
+# Bench stimulus, times in ns
+# ------------------------------------------------------------------
+
+VDD        = 0.6
+DV         = 0.010
+TCLK       = 100
+EDGE       = 2
+FIRST_RISE = 50
+INPUT_LEAD = 25
+SWAP_DELAY = 15
+CYCLES     = 8
+
+
+# ------------------------------------------------------------------
+# Netlist reading
+# ------------------------------------------------------------------
+
+def read_netlist(path):
+    """Return the subcircuits of a netlist and any line found outside them."""
+    lines = []
+    for raw in path.read_text().splitlines():
+        if raw.startswith("+") and lines:
+            lines[-1] += " " + raw[1:]
+        else:
+            lines.append(raw)
+
+    cells, stray, current = {}, [], None
+    for line in lines:
+        words = line.split()
+        if not words or words[0].startswith("*"):
+            continue
+        keyword = words[0].lower()
+        if keyword == ".subckt":
+            current = {"pins": words[2:], "cards": []}
+            cells[words[1]] = current
+        elif keyword == ".ends":
+            current = None
+        elif current is None:
+            stray.append(line)
+        else:
+            current["cards"].append(words)
+    return cells, stray
+
+
+def parameters(words):
+    return dict(word.split("=", 1) for word in words if "=" in word)
+
+
+@pytest.fixture(scope="module")
+def netlists():
+    make("netlists")
+    return {cell: read_netlist(NETLIST / f"{cell}.spice") for cell in CELLS}
+
+
+# ------------------------------------------------------------------
+# Netlists
+# ------------------------------------------------------------------
+
+@pytest.mark.parametrize("cell", CELLS)
+def test_netlist_is_a_clean_subcircuit(netlists, cell):
+    cells, stray = netlists[cell]
+    text = (NETLIST / f"{cell}.spice").read_text()
+    first = next(line for line in text.splitlines() if line.strip() and not line.startswith("*"))
+
+    assert first.split() == [".subckt", cell, *PINS[cell].split()]
+    assert stray == []
+    for subckt in cells.values():
+        for card in subckt["cards"]:
+            assert card[0][0] in "Xx", f"{cell}: unexpected card {' '.join(card)}"
+
+
+@pytest.mark.parametrize("cell", CELLS)
+def test_netlist_devices_and_sizes(netlists, cell):
+    cards = {card[0]: card for card in netlists[cell][0][cell]["cards"] if card[0][0] in "Xx"}
+    expected = {f"X{name}" for name, *_ in DEVICES[cell]}
+    found = {name for name, card in cards.items() if "_01v8_lvt" in " ".join(card)}
+    assert found == expected
+
+    for name, kind, drain, gate, source, bulk, width, length in DEVICES[cell]:
+        card = cards[f"X{name}"]
+        assert card[1:5] == [drain, gate, source, bulk], name
+        assert card[5] == f"sky130_fd_pr__{kind}_01v8_lvt", name
+        values = parameters(card[6:])
+        assert float(values["W"]) == pytest.approx(width), name
+        assert float(values["L"]) == pytest.approx(length), name
+        assert values["nf"] == "1", name
+
+
+def test_top_level_instances(netlists):
+    cells, _ = netlists["phase_sampler"]
+    cards = {card[0]: card for card in cells["phase_sampler"]["cards"]}
+
+    for name, cell, nodes in INSTANCES:
+        card = cards[name]
+        words = [word for word in card if "=" not in word]
+        assert words[1:-1] == nodes.split(), name
+        assert words[-1] == cell, name
+        assert "m" not in parameters(card), name
+    for cell in ("sampler_core", "buffer", "nor_sr_latch"):
+        assert cells[cell]["pins"] == PINS[cell].split()
+        assert cells[cell]["cards"] == netlists[cell][0][cell]["cards"]
+
+
+# ------------------------------------------------------------------
+# Benches
+# ------------------------------------------------------------------
+
+def pwl(levels, times):
+    """Step through levels, changing at each of times over a 1 ns ramp."""
+    points = [(0, levels[0])]
+    for time, before, after in zip(times, levels, levels[1:]):
+        points += [(time, before), (time + 1, after)]
+    return " ".join(f"{time}n {level:.4f}" for time, level in points)
+
+
+def bench(title, corner, temp, inp, inn, input_times, measures, stop):
+    return "\n".join([
+        title,
+        spice.model_lib(corner),
+        f".include {NETLIST / 'phase_sampler.spice'}",
+        f".temp {temp}",
+        "",
+        f"vvdd vdd 0 {VDD}",
+        "vvss vss 0 0",
+        f"vclk clk 0 pulse(0 {VDD} {FIRST_RISE}n {EDGE}n {EDGE}n {TCLK // 2 - EDGE}n {TCLK}n)",
+        f"vinp inp 0 pwl({pwl(inp, input_times)})",
+        f"vinn inn 0 pwl({pwl(inn, input_times)})",
+        "",
+        "xdut clk inp inn q qb vdd vss phase_sampler",
+        "cq q 0 5f",
+        "cqb qb 0 5f",
+        "",
+        f".tran 0.1n {stop}n",
+        *measures,
+        ".end",
+        "",
+    ])
+
+
+def rising(cycle):
+    return FIRST_RISE + cycle * TCLK
+
+
+def falling(cycle):
+    return rising(cycle) + TCLK // 2
+
+
+def decisions(figures, cycles):
+    """Sign of each decision read at the falling edge, '?' when not complementary."""
+    signs = ""
+    for cycle in cycles:
+        q, qb = figures[f"q{cycle}"], figures[f"qb{cycle}"]
+        if q > VDD / 2 > qb:
+            signs += "+"
+        elif qb > VDD / 2 > q:
+            signs += "-"
+        else:
+            signs += "?"
+    return signs
+
+
+# ------------------------------------------------------------------
+# Alternating sign
+# ------------------------------------------------------------------
+
+@pytest.mark.parametrize("corner, temp", [("tt", 27), ("fs", 85)])
+def test_alternating_decisions(netlists, tmp_path, corner, temp):
+    signs = [1 if cycle % 2 == 0 else -1 for cycle in range(CYCLES)]
+    inp = [VDD / 2 + sign * DV / 2 for sign in signs]
+    inn = [VDD / 2 - sign * DV / 2 for sign in signs]
+    input_times = [rising(cycle) - INPUT_LEAD for cycle in range(1, CYCLES)]
+
+    measures = []
+    for cycle in range(1, CYCLES):
+        measures += [f".measure tran q{cycle} find v(q) at={falling(cycle)}n",
+                     f".measure tran qb{cycle} find v(qb) at={falling(cycle)}n"]
+    names = [line.split()[2] for line in measures]
+
+    deck = bench(f"phase sampler alternating 10 mV at {corner} {temp} C", corner, temp,
+                 inp, inn, input_times, measures, rising(CYCLES))
+    figures = spice.run(deck, tmp_path / "alternate", timeout=240, figures=names)
+
+    expected = "".join("+" if sign > 0 else "-" for sign in signs[1:])
+    found = decisions(figures, range(1, CYCLES))
+    levels = ", ".join(f"{figures[f'q{c}']:.3f}/{figures[f'qb{c}']:.3f}" for c in range(1, CYCLES))
+    assert found == expected, f"Q/QB at the falling edges: {levels}"
+
+
+# ------------------------------------------------------------------
+# Input reversal while CLK is high
+# ------------------------------------------------------------------
+
+@pytest.mark.parametrize("sign", [1, -1], ids=["inp_high", "inn_high"])
+def test_decision_holds_through_input_reversal(netlists, tmp_path, sign):
+    level = VDD if sign > 0 else 0.0
+    inp = [VDD - level, level, VDD - level]
+    inn = [level, VDD - level, level]
+    input_times = [rising(1) - INPUT_LEAD, rising(1) + SWAP_DELAY]
+
+    start, stop = rising(1) + SWAP_DELAY, rising(2) - 1
+    high, low = ("q", "qb") if sign > 0 else ("qb", "q")
+    measures = [
+        f".measure tran high_before find v({high}) at={start}n",
+        f".measure tran low_before find v({low}) at={start}n",
+        f".measure tran high_min min v({high}) from={start}n to={stop}n",
+        f".measure tran low_max max v({low}) from={start}n to={stop}n",
+    ]
+    names = [line.split()[2] for line in measures]
+
+    side = "INP" if sign > 0 else "INN"
+    deck = bench(f"phase sampler with {side} high, reversed {SWAP_DELAY} ns after the edge", "tt", 27,
+                 inp, inn, input_times, measures, rising(2) + 10)
+    figures = spice.run(deck, tmp_path / "reversal", timeout=240, figures=names)
+
+    assert figures["high_before"] > VDD / 2 > figures["low_before"], figures
+    assert figures["high_min"] > VDD / 2 > figures["low_max"], figures

@@ -106,13 +106,16 @@ The whole sign-off run (``signoff run signoff/phase_sampler.toml``) gives the re
      - 27 devices and 7 ports match
    * - pex
      - pass
-     - 115.1 fF of wiring, no resistors
+     - 120.7 fF of wiring, no resistors
    * - faults
      - pass
      - q_shorted_to_qb and latch_drain_open both caught by lvs
    * - spec
      - open
      - every row fails because no bench exists, and every row is on the pending list
+   * - area (stretch)
+     - missed
+     - 707.2 um2 of bounding box against the stretch row's 400 um2
    * - verdict
      - open
      - SIGNOFF OPEN
@@ -208,14 +211,16 @@ that holds the item open is named.
      - 0.1 % more capacitance on san, or 10 aF more coupling from clkg to san, turns every
        -10 mV decision at tt 27 C. The planned symmetry check allowed 1 %.
      - Partial. Every device is placed mirror-symmetric about a vertical axis, with dummies at
-       both ends of the core rows, and the CLK and clkg trunks sit on the axis or as a mirrored
-       pair. san and sap each take their own track in the gate channels, so their wiring is
-       not mirror-exact yet. In the extraction of the whole sign-off run, san couples 1.87 fF
-       to clkg and sap 1.48 fF, against totals of 13.21 and 13.26 fF.
-     - tests/test_layout.py::test_device_placements_mirror_symmetric and
-       tests/test_layout.py::test_record_pairs_left_and_right.
-       tests/test_layout.py::test_mirror_nets_share_track_heights is marked as an expected
-       failure for the san and sap tracks. The extracted check is pending
+       both ends of the core rows, and every wire outside the crossovers is a mirror image.
+       CLK and clkg run on the axis or as a mirrored pair of trunks. The cross-coupled pairs
+       (san and sap, Q and QB) are twisted in each channel they share: each net takes one
+       track left of the axis and the other right of it, and they change over at the axis.
+       The crossover itself cannot be a mirror image, so the two nets take turns at its met1
+       side from one channel to the next. The extracted tolerance of 1 mV of input is not
+       checked yet.
+     - tests/test_layout.py::test_device_placements_mirror_symmetric,
+       test_record_pairs_left_and_right, test_mirror_nets_take_mirrored_tracks and
+       test_twisted_pairs_take_turns_at_the_crossover. The extracted check is pending
        (``kauprim:check:latch_node_symmetry``), and so is the decide bench on the extracted
        netlist (``phase_sampler:spec:decision_errors``).
    * - R9

@@ -211,12 +211,37 @@ def test_pmos_length_floor_in_floorplan():
             assert size.l >= 0.35
 
 
-@pytest.mark.xfail(reason="listed miss: the cross-coupled san and sap share a channel on adjacent tracks, "
-                          "so their wiring is not mirror-exact", strict=False)
-def test_mirror_nets_share_track_heights(sampler_record):
+def test_mirror_nets_take_mirrored_tracks(sampler_record):
     for channel in sampler_record["channels"]:
         tracks = channel["tracks"]
         for net, track in tracks.items():
-            mirror = sampler.MIRROR.get(net)
-            if mirror in tracks:
-                assert track["y"] == tracks[mirror]["y"], (channel["row"], channel["side"], net)
+            mirror = sampler.MIRROR.get(net, net)
+            assert mirror in tracks, (channel["row"], channel["side"], net)
+            assert (track["left"], track["right"]) == (tracks[mirror]["right"], tracks[mirror]["left"])
+
+
+def test_twisted_pairs_take_turns_at_the_crossover(sampler_record):
+    steps = {}
+    for channel in sampler_record["channels"]:
+        away = 1 if channel["side"] == "above" else -1
+        for net, track in channel["tracks"].items():
+            if track["left"] != track["right"]:
+                steps.setdefault(net, 0)
+                steps[net] += (track["right"] - track["left"]) * away > 0
+    assert {"san", "sap", "Q", "QB"} <= set(steps)
+    for net, count in steps.items():
+        assert count == steps[sampler.MIRROR[net]], net
+
+
+def test_twist_needs_room_at_the_axis():
+    def channel(nearest):
+        probe = sampler.Channel("probe", "VSS", 0, 1)
+        probe.add("san", -3000, 0)
+        probe.add("san", nearest, 0)
+        probe.add("sap", 3000, 0)
+        probe.add("sap", -nearest, 0)
+        return probe
+
+    sampler.assign_tracks(channel(sampler.TWIST_CLEAR), (-8000, 8000), {})
+    with pytest.raises(LayoutError, match="blocks the twist"):
+        sampler.assign_tracks(channel(sampler.TWIST_CLEAR - 5), (-8000, 8000), {})

@@ -66,13 +66,13 @@ ROWS = [
 
 TRUNKS = {
     "CLK": [0],
-    "clkg": [-700, 700],
-    "Q": [-1400], "QB": [1400],
-    "san": [-2100], "sap": [2100],
-    "san_buf": [-2800], "sap_buf": [2800],
-    "mid_l": [-3500], "mid_r": [3500],
-    "VDD": [-4200, 4200],
-    "VSS": [-4900, 4900],
+    "clkg": [-1400, 1400],
+    "Q": [-2100], "QB": [2100],
+    "san": [-2800], "sap": [2800],
+    "san_buf": [-3500], "sap_buf": [3500],
+    "mid_l": [-4200], "mid_r": [4200],
+    "VDD": [-4900, 4900],
+    "VSS": [-5600, 5600],
 }
 
 PORTS = ["CLK", "INP", "INN", "Q", "QB", "VDD", "VSS"]
@@ -88,6 +88,11 @@ RING_SIDE_CLEAR = 900
 RING_GAP = 1200
 TRUNK_WIDTH = 400
 TRUNK_END = 200
+AXIS_GAP = 1500
+TWIST_HALF = 420
+TWIST_END = 160
+JOG_WIDTH = 200
+TWIST_CLEAR = 1200
 
 
 @dataclass
@@ -118,9 +123,13 @@ class Channel:
     def track_y(self, index):
         return self.edge + self.direction * (TRACK_CLEAR + index * TRACK_PITCH)
 
+    def y_at(self, net, x):
+        left, right = self.tracks[net]
+        return self.track_y(left if x < 0 else right)
+
     @property
     def depth(self):
-        used = max(self.tracks.values(), default=-1) + 1
+        used = max((max(pair) for pair in self.tracks.values()), default=-1) + 1
         return TRACK_CLEAR + max(used - 1, 0) * TRACK_PITCH + RING_CLEAR
 
 
@@ -154,13 +163,19 @@ def intervals(channel, ring_sides):
     return spans
 
 
-def assign_tracks(channel, ring_sides):
+def assign_tracks(channel, ring_sides, twists):
+    """Give each net a (left, right) track pair, packing mirror pairs so that the tracks stay mirrored.
+
+    A mirror pair whose spans overlap, such as the cross-coupled san and sap, is twisted: each net
+    takes one track left of the axis and the other right of it, and the two change over at the axis.
+    The crossover is not mirror-exact, so the two nets take turns at its met1 side from one twisted
+    channel to the next to balance their totals.
+    """
     spans = intervals(channel, ring_sides)
     occupied = {}
 
     def fits(index, span):
-        return all(span[1] + TRACK_SPACE <= other[0] or other[1] + TRACK_SPACE <= span[0]
-                   for other in occupied.get(index, []))
+        return all(separate(span, other) for other in occupied.get(index, []))
 
     groups = []
     for net in sorted(spans, key=lambda net: (min(net, MIRROR.get(net, net)), net)):
@@ -171,18 +186,25 @@ def assign_tracks(channel, ring_sides):
     for group in groups:
         members = [spans[net] for net in group]
         index = 0
-        while not all(fits(index, span) for span in members) or (
-                len(members) == 2 and not separate(*members)):
-            if len(members) == 2 and not separate(*members) and fits(index, members[0]) and fits(index + 1, members[1]):
-                break
+        if len(group) == 2 and not separate(*members):
+            union = (min(span[0] for span in members), max(span[1] for span in members))
+            while not (fits(index, union) and fits(index + 1, union)):
+                index += 1
+            first, second = group if twists.get(group, 0) % 2 == 0 else group[::-1]
+            twists[group] = twists.get(group, 0) + 1
+            channel.tracks[first] = (index, index + 1)
+            channel.tracks[second] = (index + 1, index)
+            for track in (index, index + 1):
+                occupied.setdefault(track, []).append(union)
+            nearest = min(abs(x) for pins in channel.pins.values() for x, _ in pins)
+            if nearest < TWIST_CLEAR:
+                raise LayoutError(f"row {channel.row}: a pin {nearest} nm from the axis blocks the twist of {group}")
+            continue
+        while not all(fits(index, span) for span in members):
             index += 1
-        if len(members) == 2 and not separate(*members):
-            placements = [(group[0], index), (group[1], index + 1)]
-        else:
-            placements = [(net, index) for net in group]
-        for net, track in placements:
-            channel.tracks[net] = track
-            occupied.setdefault(track, []).append(spans[net])
+        for net in group:
+            channel.tracks[net] = (index, index)
+            occupied.setdefault(index, []).append(spans[net])
     return spans
 
 
@@ -202,11 +224,11 @@ def build(folder, kit="sky130A"):
 
     cells = {size: read_cell(layout, folder, size) for size in device_sizes()}
     record = {"devices": [], "rings": [], "ports": {}}
-    trunk_spans = {}
+    trunk_spans, twists = {}, {}
     y_cursor = 0
 
     for row, ring_net, placements in expand_rows():
-        y_cursor = draw_row(top, cells, row, ring_net, placements, y_cursor, record, trunk_spans)
+        y_cursor = draw_row(top, cells, row, ring_net, placements, y_cursor, record, trunk_spans, twists)
         y_cursor -= RING_GAP
 
     for net, (low, high) in sorted(trunk_spans.items()):
@@ -237,21 +259,22 @@ def snap(value):
     return value - value % 5
 
 
-def draw_row(top, cells, row, ring_net, placements, y_top, record, trunk_spans):
+def draw_row(top, cells, row, ring_net, placements, y_top, record, trunk_spans, twists):
     widths = [cells[placement.size][1].bbox.width() for placement in placements]
-    total = sum(widths) + CELL_GAP * (len(placements) - 1)
+    gaps = [AXIS_GAP if k == len(placements) // 2 - 1 else CELL_GAP for k in range(len(placements) - 1)] + [0]
+    total = sum(widths) + sum(gaps)
     if total % 10:
         raise LayoutError(f"row {row} is {total} nm wide, which cannot be centred on the 5 nm grid")
 
     # place cells with their diffusions bottom-aligned at y = 0
     cursor = -total // 2
-    for placement, width in zip(placements, widths):
+    for placement, width, gap in zip(placements, widths, gaps):
         terminals = cells[placement.size][1]
         placement.x = cursor + width // 2 - (terminals.bbox.left + terminals.bbox.right) // 2
         if placement.mirrored:
             placement.x = cursor + width // 2 + (terminals.bbox.left + terminals.bbox.right) // 2
         placement.y = -terminals.diff.bottom
-        cursor += width + CELL_GAP
+        cursor += width + gap
 
     below = Channel(row, ring_net, min(placement.y + cells[placement.size][1].bbox.bottom for placement in placements), -1)
     above = Channel(row, ring_net, max(placement.y + cells[placement.size][1].bbox.top for placement in placements), 1)
@@ -273,7 +296,7 @@ def draw_row(top, cells, row, ring_net, placements, y_top, record, trunk_spans):
                       for placement in placements)
     ring_left, ring_right = device_left - RING_SIDE_CLEAR, -(device_left - RING_SIDE_CLEAR)
     for channel in (below, above):
-        assign_tracks(channel, (ring_left, ring_right))
+        assign_tracks(channel, (ring_left, ring_right), twists)
 
     ring_top = above.edge + above.depth
     shift = y_top - TAP_WIDTH // 2 - ring_top
@@ -304,7 +327,7 @@ def draw_row(top, cells, row, ring_net, placements, y_top, record, trunk_spans):
     for net, pad, channel in stubs:
         pad = pad.moved(0, shift)
         x = pad.center().x
-        y = channel.track_y(channel.tracks[net])
+        y = channel.y_at(net, x)
         half = VIA1_PAD_X // 2
         if channel.direction < 0:
             box(top, "met1", x - half, y, x + half, pad.bottom + 100)
@@ -312,26 +335,52 @@ def draw_row(top, cells, row, ring_net, placements, y_top, record, trunk_spans):
             box(top, "met1", x - half, pad.top - 100, x + half, y)
         via1(top, x, y)
 
-    spans_by_channel = [(channel, intervals(channel, (ring_left, ring_right))) for channel in (below, above)]
     record.setdefault("tracks", {})
-    for channel, spans in spans_by_channel:
+    for channel in (below, above):
+        spans = intervals(channel, (ring_left, ring_right))
         record.setdefault("channels", []).append({
             "row": row, "side": "below" if channel.direction < 0 else "above",
-            "tracks": {net: {"index": channel.tracks[net], "y": channel.track_y(channel.tracks[net]),
-                             "span": list(spans[net])} for net in sorted(spans)}})
-        for net, (low, high) in spans.items():
-            y = channel.track_y(channel.tracks[net])
-            box(top, "met2", low, y - TRACK_WIDTH // 2, high, y + TRACK_WIDTH // 2)
-            record["tracks"].setdefault(net, (snap((low + high) // 2), y))
+            "tracks": {net: {"left": channel.y_at(net, -1), "right": channel.y_at(net, 1), "span": list(spans[net])}
+                       for net in sorted(spans)}})
+        for net, span in spans.items():
+            draw_track(top, channel, net, span)
+            record["tracks"].setdefault(net, (snap((span[0] + span[1]) // 2), channel.y_at(net, span[0])))
             for x in TRUNKS.get(net, []):
+                y = channel.y_at(net, x)
                 via2(top, x, y)
                 low_y, high_y = trunk_spans.get(net, (y, y))
                 trunk_spans[net] = (min(low_y, y), max(high_y, y))
             if net == channel.ring_net:
                 for x in (ring_left, ring_right):
-                    via1(top, x, y)
+                    via1(top, x, channel.y_at(net, x))
 
     return ring_bottom - TAP_WIDTH // 2
+
+
+def draw_track(top, channel, net, span):
+    low, high = span
+    half = TRACK_WIDTH // 2
+    left, right = channel.tracks[net]
+    y_left, y_right = channel.track_y(left), channel.track_y(right)
+    if left == right:
+        box(top, "met2", low, y_left - half, high, y_left + half)
+        return
+
+    # The net that steps away from the row crosses over in met1, and its mirror partner jogs
+    # in met2 at the axis, so the two halves stay mirror images outside the crossover.
+    if abs(y_right - channel.edge) > abs(y_left - channel.edge):
+        box(top, "met2", low, y_left - half, -TWIST_HALF + TWIST_END, y_left + half)
+        box(top, "met2", TWIST_HALF - TWIST_END, y_right - half, high, y_right + half)
+        pad = VIA1_PAD_X // 2
+        box(top, "met1", -TWIST_HALF - pad, y_left - pad, TWIST_HALF + pad, y_left + pad)
+        box(top, "met1", TWIST_HALF - pad, min(y_left, y_right) - pad, TWIST_HALF + pad, max(y_left, y_right) + pad)
+        via1(top, -TWIST_HALF, y_left)
+        via1(top, TWIST_HALF, y_right)
+    else:
+        jog = JOG_WIDTH // 2
+        box(top, "met2", low, y_left - half, jog, y_left + half)
+        box(top, "met2", -jog, min(y_left, y_right) - half, jog, max(y_left, y_right) + half)
+        box(top, "met2", -jog, y_right - half, high, y_right + half)
 
 
 def bands(top, cells, placements):

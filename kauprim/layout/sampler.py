@@ -105,7 +105,10 @@ class Placement:
     mirrored: bool
     x: int = 0
     y: int = 0
-    row: str = ""
+
+    @property
+    def transform(self):
+        return db.Trans(db.Trans.M90 if self.mirrored else db.Trans.R0, self.x, self.y)
 
 
 @dataclass
@@ -138,9 +141,8 @@ def expand_rows():
     for row, ring_net, half in ROWS:
         left, right = [], []
         for left_name, right_name, size, drain, gate, source in half:
-            left.append(Placement(left_name, size, drain, gate, source, False, row=row))
-            right.append(Placement(right_name, size, *(MIRROR.get(net, net) for net in (drain, gate, source)),
-                                   True, row=row))
+            left.append(Placement(left_name, size, drain, gate, source, False))
+            right.append(Placement(right_name, size, *(MIRROR.get(net, net) for net in (drain, gate, source)), True))
         rows.append((row, ring_net, left + right[::-1]))
     return rows
 
@@ -223,7 +225,7 @@ def build(folder, kit="sky130A"):
     top = layout.create_cell(TOP)
 
     cells = {size: read_cell(layout, folder, size) for size in device_sizes()}
-    record = {"devices": [], "rings": [], "ports": {}}
+    record = {"devices": [], "rings": [], "channels": [], "tracks": {}, "trunks": {}, "ports": {}}
     trunk_spans, twists = {}, {}
     y_cursor = 0
 
@@ -235,7 +237,6 @@ def build(folder, kit="sky130A"):
         for x in TRUNKS[net]:
             half = TRUNK_WIDTH // 2
             box(top, "met3", x - half, low - TRUNK_END, x + half, high + TRUNK_END)
-        record["trunks"] = record.get("trunks", {})
         record["trunks"][net] = {"x": TRUNKS[net], "low": low, "high": high}
 
     for port in PORTS:
@@ -270,9 +271,7 @@ def draw_row(top, cells, row, ring_net, placements, y_top, record, trunk_spans, 
     cursor = -total // 2
     for placement, width, gap in zip(placements, widths, gaps):
         terminals = cells[placement.size][1]
-        placement.x = cursor + width // 2 - (terminals.bbox.left + terminals.bbox.right) // 2
-        if placement.mirrored:
-            placement.x = cursor + width // 2 + (terminals.bbox.left + terminals.bbox.right) // 2
+        placement.x = cursor + terminals.bbox.right if placement.mirrored else cursor - terminals.bbox.left
         placement.y = -terminals.diff.bottom
         cursor += width + gap
 
@@ -282,10 +281,9 @@ def draw_row(top, cells, row, ring_net, placements, y_top, record, trunk_spans, 
     stubs = []
     for placement in placements:
         terminals = cells[placement.size][1]
-        transform = db.Trans(db.Trans.M90 if placement.mirrored else db.Trans.R0, placement.x, placement.y)
-        gate = terminals.gate.transformed(transform)
-        source = terminals.source.transformed(transform)
-        drain = terminals.drain.transformed(transform)
+        gate = terminals.gate.transformed(placement.transform)
+        source = terminals.source.transformed(placement.transform)
+        drain = terminals.drain.transformed(placement.transform)
         above.add(placement.gate, gate.center().x, gate.top)
         below.add(placement.source, source.center().x, source.bottom)
         below.add(placement.drain, drain.center().x, drain.bottom)
@@ -315,8 +313,7 @@ def draw_row(top, cells, row, ring_net, placements, y_top, record, trunk_spans, 
     # device instances and implant bands
     for placement in placements:
         cell = cells[placement.size][0]
-        transform = db.Trans(db.Trans.M90 if placement.mirrored else db.Trans.R0, placement.x, placement.y)
-        top.insert(db.CellInstArray(cell.cell_index(), transform))
+        top.insert(db.CellInstArray(cell.cell_index(), placement.transform))
         record["devices"].append({"name": placement.name, "cell": placement.size.name, "row": row,
                                   "x": placement.x, "y": placement.y, "mirrored": placement.mirrored,
                                   "w": placement.size.w, "l": placement.size.l, "kind": placement.size.kind,
@@ -335,10 +332,9 @@ def draw_row(top, cells, row, ring_net, placements, y_top, record, trunk_spans, 
             box(top, "met1", x - half, pad.top - 100, x + half, y)
         via1(top, x, y)
 
-    record.setdefault("tracks", {})
     for channel in (below, above):
         spans = intervals(channel, (ring_left, ring_right))
-        record.setdefault("channels", []).append({
+        record["channels"].append({
             "row": row, "side": "below" if channel.direction < 0 else "above",
             "tracks": {net: {"left": channel.y_at(net, -1), "right": channel.y_at(net, 1), "span": list(spans[net])}
                        for net in sorted(spans)}})
@@ -393,8 +389,7 @@ def bands(top, cells, placements):
         region = db.Region()
         for placement in placements:
             cell = cells[placement.size][0]
-            transform = db.Trans(db.Trans.M90 if placement.mirrored else db.Trans.R0, placement.x, placement.y)
-            region.insert(db.Region(cell.begin_shapes_rec(index)).transformed(transform))
+            region.insert(db.Region(cell.begin_shapes_rec(index)).transformed(placement.transform))
         if not region.is_empty():
             extent = region.bbox()
             box(top, name, extent.left, extent.bottom, extent.right, extent.top)

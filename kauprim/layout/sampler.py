@@ -189,6 +189,9 @@ def assign_tracks(channel, ring_sides, twists):
         members = [spans[net] for net in group]
         index = 0
         if len(group) == 2 and not separate(*members):
+            nearest = min(abs(x) for pins in channel.pins.values() for x, _ in pins)
+            if nearest < TWIST_CLEAR:
+                raise LayoutError(f"row {channel.row}: a pin {nearest} nm from the axis blocks the twist of {group}")
             union = (min(span[0] for span in members), max(span[1] for span in members))
             while not (fits(index, union) and fits(index + 1, union)):
                 index += 1
@@ -198,9 +201,6 @@ def assign_tracks(channel, ring_sides, twists):
             channel.tracks[second] = (index + 1, index)
             for track in (index, index + 1):
                 occupied.setdefault(track, []).append(union)
-            nearest = min(abs(x) for pins in channel.pins.values() for x, _ in pins)
-            if nearest < TWIST_CLEAR:
-                raise LayoutError(f"row {channel.row}: a pin {nearest} nm from the axis blocks the twist of {group}")
             continue
         while not all(fits(index, span) for span in members):
             index += 1
@@ -340,7 +340,8 @@ def draw_row(top, cells, row, ring_net, placements, y_top, record, trunk_spans, 
                        for net in sorted(spans)}})
         for net, span in spans.items():
             draw_track(top, channel, net, span)
-            record["tracks"].setdefault(net, (snap((span[0] + span[1]) // 2), channel.y_at(net, span[0])))
+            middle = snap((span[0] + span[1]) // 2)
+            record["tracks"].setdefault(net, (middle, channel.y_at(net, middle)))
             for x in TRUNKS.get(net, []):
                 y = channel.y_at(net, x)
                 via2(top, x, y)

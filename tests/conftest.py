@@ -3,6 +3,7 @@
 # ------------------------------------------------------------------
 
 import json
+import shlex
 import subprocess
 from pathlib import Path
 
@@ -10,6 +11,15 @@ import pytest
 
 ROOT = Path(__file__).resolve().parent.parent
 BUILD = ROOT / "build"
+
+
+def stand_in(tmp_path, lines, code=0):
+    """Write a shell script that prints the lines and exits with the code, in place of ngspice."""
+    script = tmp_path / "ngspice-stand-in"
+    echoes = "".join(f"echo {shlex.quote(line)}\n" for line in lines)
+    script.write_text(f"#!/bin/sh\n{echoes}exit {code}\n")
+    script.chmod(0o755)
+    return str(script)
 
 
 def make(target):

@@ -3,12 +3,13 @@
 # ------------------------------------------------------------------
 
 import math
-import shlex
 
 import pytest
 
 from kauprim import spice
 from kauprim.spice import SpiceError
+
+from conftest import stand_in
 
 R_OHM  = 10e3
 C_F    = 100e-15
@@ -40,15 +41,6 @@ REJECTED = [
     pytest.param(["v_tau = 0.63.2", "v_tau = 0.63"],   "repeated",   id="garbled_then_good"),
     pytest.param(["v_tau = 0.63", "v_tau = 0.63.2"],   "repeated",   id="good_then_garbled"),
 ]
-
-
-def stand_in(tmp_path, lines, code=0):
-    """Write a shell script that prints the lines and exits with the code, in place of ngspice."""
-    script = tmp_path / "ngspice-stand-in"
-    echoes = "".join(f"echo {shlex.quote(line)}\n" for line in lines)
-    script.write_text(f"#!/bin/sh\n{echoes}exit {code}\n")
-    script.chmod(0o755)
-    return str(script)
 
 
 # ------------------------------------------------------------------

@@ -165,12 +165,13 @@ signoff/pending that holds the item open is named.
      - At -40 C the 0.6 V supply lies below the sum of the LVT thresholds. The latch then
        regenerates with a time constant of 70 to 77 ns whatever its width, so decision_time and
        decision_errors fail at the cold corners.
-     - Not met. The first-cut sizes are not chosen for the cold decision. The hand model and the
-       recorded attempts of kauprim architecture, Section 5, are not made, and the
-       specification's limit of 50 ns stands.
-     - No decide bench yet. Pending ``phase_sampler:spec:decision_time``,
-       ``phase_sampler:spec:decision_errors``, ``kauprim:study:recorded_attempts`` and
-       ``kauprim:sizing:latch_time_model``.
+     - Not met. The first-cut sizes are not chosen for the cold decision. The sizing study,
+       Section 4, finds the 10 mV decision out of reach at tt_cold, ss_cold and sf_cold for
+       every recorded attempt, with a time constant of 77 ns at tt_cold for its recommended
+       sizing. The specification's limit of 50 ns stands.
+     - No decide bench yet. Sizing study, Sections 4 and 5 (hand model and core transient).
+       Pending ``phase_sampler:spec:decision_time``, ``phase_sampler:spec:decision_errors`` and
+       ``kauprim:study:recorded_attempts``.
    * - R2
      - high
      - In precharge MCLK sits at VGS = 0. At fs 85 C a short MCLK leaks more than a 1 um reset
@@ -251,11 +252,12 @@ signoff/pending that holds the item open is named.
      - The kit's mismatch puts the input-referred offset sigma of an nMOS input pair at mid-rail
        common mode far above the specification's 12 mV. A wider pair breaks kickback and supply
        current.
-     - None yet. The first cut keeps the nMOS pair of the source. The polarity of the input pair
-       is the first decision of the study (kauprim architecture, Sections 1.1 and 5) and is not
-       made.
-     - Pending ``phase_sampler:spec:offset_sigma``, ``phase_sampler:spec:offset_spread`` and
-       ``kauprim:study:recorded_attempts``.
+     - None yet in the layout, which keeps the nMOS pair of the source. The sizing study,
+       Section 6, recommends a pMOS pair of 6/0.5 um, for which the hand model gives an offset
+       sigma of 10.3 mV at tt 27 C. The schematic and layout move to it in a later issue.
+     - Sizing study, Sections 3 and 4 (model, and gate shifts referred to the input in the core
+       transient). Pending ``phase_sampler:spec:offset_sigma``,
+       ``phase_sampler:spec:offset_spread`` and ``kauprim:study:recorded_attempts``.
    * - R10
      - medium
      - A ramp of plus and minus 150 mV misses many trip points when sigma is near 100 mV, so the

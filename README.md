@@ -46,10 +46,27 @@ The repository is laid out as follows.
 | magic/devices.tcl | device cells from the sky130 generators |
 | kauprim/layout/ | klayout.db generators and the sampler floorplan |
 | kauprim/spice.py | single-threaded ngspice runner for benches and studies |
+| kauprim/characterise.py | single-device characterisation that writes the device fixture |
+| kauprim/data/ | the device fixture read by the hand model |
+| kauprim/sizing.py | hand model of the decision time, offset, supply current and kickback |
+| kauprim/core_bench.py | transient bench of the schematic core, the model's second source |
+| kauprim/study.py | sizing attempts and the tables of the sizing study |
 | signoff/ | sign-off configuration, the specification's limits and the pending list |
-| doc/ | design review table |
+| doc/ | design review table and sizing study |
 | tests/ | pytest files, with faults/ for the planted layout faults |
 
 Build products go to build/ and are never committed. The limits file
 signoff/phase_sampler.limits.toml is an unchanged copy of the locked specification, refreshed
 with `rsync -rl --exclude pending ../shared/lock/ .`.
+
+## 4. Generated files
+
+Two committed files come from the project's own generators, which are rerun whenever their
+inputs change. Each file's first line names its generator. The tests regenerate the tt rows of
+two devices of the fixture and every model figure of the tables, and compare them with the
+committed files. The simulated columns of the tables are compared with the model, not rerun.
+
+| File | Generator | Time of the last run |
+|---|---|---|
+| kauprim/data/device_parameters.csv | `python -m kauprim.characterise --jobs 4` | 306 s |
+| doc/sizing_tables.rst | `python -m kauprim.study --jobs 3` | 28 s |

@@ -97,10 +97,10 @@ model's settled split lies 1 mV under VDD/2, so it counts no decision, while the
 settles just above VDD/2 after 26.4 ns. The comparison is run by
 test_latch_time_within_factor_of_two in tests/test_sizing.py.
 
-test_latch_time_against_hand_calculation checks one point by hand. At tt 27 C the present
-schematic balances near 0.444 V, where 40.3 nA in each half gives a net Gm_latch of 1.76 uS.
-Against 5.67 fF of gates, buffer input and overlaps this gives τ = 3.23 ns, and a 10 mV input
-gives t_latch = 26.1 ns. The model gives 4.18 ns and 32.8 ns, because it adds the buffer's
+test_latch_time_against_hand_calculation compares one point with a hand calculation written out
+in the test. At tt 27 C the present schematic balances near 0.444 V, where 40.3 nA in each half
+gives a net Gm_latch of 1.76 uS. Against 5.67 fF of gates, buffer input and overlaps this gives
+τ = 3.23 ns, and a 10 mV input gives t_latch = 26.1 ns. The model gives 4.18 ns and 32.8 ns, because it adds the buffer's
 gate-drain gain and the channel share of the linear-region gate-drain capacitance. The test
 accepts a ratio of 0.75 to 1.5.
 

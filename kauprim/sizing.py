@@ -11,6 +11,7 @@ from pathlib import Path
 import numpy as np
 from scipy.optimize import brentq
 
+from . import core_bench
 from .characterise import COLUMNS, FIXTURE, HEADER, LIMITS, read_corners, thermal_voltage
 
 INPUT_PAIRS  = ("nmos", "pmos")
@@ -95,7 +96,6 @@ CLOCK_INVERTER_P = (2.0, 0.35)
 SR_LATCH_N       = (1.0, 0.15)
 SR_LATCH_P       = (1.0, 0.35)
 OUTPUT_LOAD_F    = 5e-15
-BENCH_LOAD_F     = 1e-15
 
 
 # ------------------------------------------------------------------
@@ -330,6 +330,7 @@ class Core:
     """Hand model of the sampler core of one sizing at one corner."""
 
     RISE_FRACTION = 0.9
+    RISE_STEPS    = 40
     CLKG_FALL_NS  = 1.0
 
     def __init__(self, sizing, corner, vdd=0.6, vcm_frac=0.5, junctions=False):
@@ -346,6 +347,7 @@ class Core:
         self.buf_p  = corner.device("pfet_01v8_lvt", s.l_buffer_p, s.w_buffer_p)
         self.pmos_input = s.input_pair == "pmos"
         self._evaluated = {}
+        self._path = None
 
     # --------------------------------------------------------------
     # Capacitance of one latch node
@@ -393,7 +395,7 @@ class Core:
         miller = s.w_buffer_n * self.buf_n.cgd + s.w_buffer_p * self.buf_p.cgd
         return body + miller * (1 + self.buffer_gain(v, timescale))
 
-    def c_ground(self, v, timescale=None):
+    def c_common(self, v, timescale=None):
         """Capacitance of one latch node to quiet nodes with both latch nodes at v."""
         s, d = self.sizing, self.vdd
         vlat = self.vlat(v)
@@ -410,13 +412,10 @@ class Core:
                         + s.w_in * self.minput.cj + s.w_reset * self.mreset.cj)
         return gates + drains + self.c_buffer(v, timescale) + junction + s.wire_ff * 1e-15
 
-    def c_common(self, v, timescale=None):
-        return self.c_ground(v, timescale)
-
     def c_diff(self, v, timescale=None):
         # The gate-drain capacitors of the cross-coupled pairs sit between san and sap,
         # so each counts twice for a differential swing, once from each side.
-        return self.c_ground(v, timescale) + 4 * self.gate_drain_latch(v, self.vlat(v))
+        return self.c_common(v, timescale) + 4 * self.gate_drain_latch(v, self.vlat(v))
 
     # --------------------------------------------------------------
     # Branch currents with both latch nodes at v
@@ -498,11 +497,6 @@ class Core:
         coupling = self.sizing.w_reset * self.mreset.cgd
         return -min(self.mreset.vt, self.vdd) * coupling / (self.c_common(0.0) + coupling)
 
-    def settled_levels(self, dv):
-        """High and low latch node levels once the decision is made in favour of sap."""
-        high, low, _ = self.settled(dv)
-        return high, low
-
     def settled(self, dv):
         """High and low latch node levels and vlat once sap has won."""
         d, s = self.vdd, self.sizing
@@ -551,9 +545,9 @@ class Core:
                 - self.mp.current(s.w_latch_p, d - v - step / 2, d - vlat, d - v)) / step
         return gm_n + gm_p
 
-    def evaluate(self, dv, steps=40):
+    def evaluate(self, dv):
         if dv not in self._evaluated:
-            self._evaluated[dv] = self._evaluate(dv, steps)
+            self._evaluated[dv] = self._evaluate(dv)
         return self._evaluated[dv]
 
     def regeneration(self, vm, vlat):
@@ -577,7 +571,10 @@ class Core:
         latch pMOS conduct strongly while the nodes rise, so the split is already
         regenerated on the way up.
         """
-        levels, dt, tau = self._rise
+        levels, dt, tau = self.rise_path()
+        if dt is None:
+            raise SizingError(f"{self.corner.name}: the latch nodes stall below the metastable "
+                              f"level, so no split forms")
         split = 0.0
         for low, high, step in zip(levels[:-1], levels[1:], dt):
             v = (low + high) / 2
@@ -592,17 +589,30 @@ class Core:
                 split = split * factor + push / growth * (factor - 1)
         return split
 
-    def _evaluate(self, dv, steps):
+    def rise_path(self):
+        """Levels of the common-mode rise, the time spent on each step, and tau.
+
+        The steps are None when the nodes stall below the metastable point.
+        """
+        if self._path is None:
+            vm = self.metastable()
+            dip = self.feedthrough()
+            top = dip + self.RISE_FRACTION * (vm - dip)
+            _, tau = self.regeneration(vm, self.vlat(vm))
+            levels = np.linspace(dip, top, self.RISE_STEPS + 1)
+            rates = np.array([self.net_current(v) / self.c_common(v, tau) for v in levels])
+            dt = None
+            if np.all(rates > 0):
+                dt = np.diff(levels) / (0.5 * (rates[1:] + rates[:-1]))
+            self._path = (levels, dt, tau)
+        return self._path
+
+    def _evaluate(self, dv):
         vm = self.metastable()
         dip = self.feedthrough()
         vlat = self.vlat(vm)
-        top = dip + self.RISE_FRACTION * (vm - dip)
-        gain, tau = self.regeneration(vm, vlat)
-
-        # common-mode rise
-        levels = np.linspace(dip, top, steps + 1)
-        rates = np.array([self.net_current(v) / self.c_common(v, tau) for v in levels])
-        if np.any(rates <= 0):
+        _, dt, tau = self.rise_path()
+        if dt is None:
             # the nodes stall below the metastable point and never regenerate
             return Latch(c_common=self.c_common(vm, tau), c_diff=self.c_diff(vm, tau),
                          vlat=vlat, vm=vm, dip=dip, i_latch_n=self.i_latch_n(vm),
@@ -610,11 +620,9 @@ class Core:
                          i_input=abs(self.i_input(vm, vlat, self.vcm)),
                          tau_ns=math.inf if tau is None else tau * 1e9, t_rise_ns=math.inf,
                          dv0=0.0, t_latch_ns=math.inf, sign=0, pmos_input=self.pmos_input)
-        dt = np.diff(levels) / (0.5 * (rates[1:] + rates[:-1]))
         t_rise = float(np.sum(dt)) * 1e9 + self.CLKG_FALL_NS / 2
 
         # regeneration from the metastable point, with the input still pushing
-        self._rise = (levels, dt, tau)
         n_current, p_current = self.i_latch_n(vm), self.i_latch_p(vm, vlat)
         c_diff = self.c_diff(vm, tau)
         charge = self.rise_split(lambda v, level_vlat: self.input_imbalance(v, dv)) * c_diff
@@ -623,7 +631,7 @@ class Core:
 
         # An input device that out-drives the latch holds the losing node up, so the
         # split levels off at the settled split and slows as it nears it.
-        high, low = self.settled_levels(abs(dv))
+        high, low, _ = self.settled(abs(dv))
         final = high - low
         if tau is not None:
             dv0 = charge / c_diff + push * tau / c_diff
@@ -800,7 +808,7 @@ class Core:
         stage = s.w_buffer_n * self.buf_n.cgg + s.w_buffer_p * self.buf_p.cgg
         sr_gate = SR_LATCH_N[0] * sr_n.cgg + SR_LATCH_P[0] * sr_p.cgg
         if not logic:
-            clkg, sr_gate, load = 0.0, 0.5 * BENCH_LOAD_F, 0.0
+            clkg, sr_gate, load = 0.0, 0.5 * core_bench.LOAD_FF * 1e-15, 0.0
         else:
             load = OUTPUT_LOAD_F
         charge = (latch.c_common * (d + latch.vm)

@@ -3,7 +3,6 @@
 # ------------------------------------------------------------------
 
 import math
-from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -333,17 +332,11 @@ def latch_time(sizing, process, temp, dv, folder, t_eval_ns=EVAL_NS, **deck_opti
 def latch_times(points, folder, jobs=2, **deck_options):
     """Run each (sizing, process, temp, dv) point in its own subfolder, in the given order."""
     folder = Path(folder)
-    points = list(points)
-    with ThreadPoolExecutor(max_workers=jobs) as pool:
-        futures = [pool.submit(latch_time, sizing, process, temp, dv,
-                               folder / f"point_{index:03d}", **deck_options)
-                   for index, (sizing, process, temp, dv) in enumerate(points)]
-        try:
-            return [future.result() for future in futures]
-        except BaseException:
-            for future in futures:
-                future.cancel()
-            raise
+
+    def task(index, point):
+        return latch_time(*point, folder / f"point_{index:03d}", **deck_options)
+
+    return spice.in_parallel(task, list(points), jobs)
 
 
 # ------------------------------------------------------------------

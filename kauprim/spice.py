@@ -7,6 +7,7 @@ import os
 import re
 import shutil
 import subprocess
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 from . import KITS
@@ -140,3 +141,18 @@ def run(deck, folder, timeout, figures=(), name="deck", ngspice="ngspice"):
         if key not in numbers:
             raise SpiceError(f"figure {figure} is absent from the output of {deck_file}")
     return numbers
+
+
+def in_parallel(task, items, jobs):
+    """task(index, item) for every item, jobs at a time, with the results in item order.
+
+    The first failure cancels the calls that have not started and is raised.
+    """
+    with ThreadPoolExecutor(max_workers=jobs) as pool:
+        futures = [pool.submit(task, index, item) for index, item in enumerate(items)]
+        try:
+            return [future.result() for future in futures]
+        except BaseException:
+            for future in futures:
+                future.cancel()
+            raise

@@ -3,6 +3,7 @@
 # ------------------------------------------------------------------
 
 import math
+import time
 
 import pytest
 
@@ -200,3 +201,26 @@ def test_missing_model_library_fails(tmp_path, monkeypatch):
     monkeypatch.setenv("PDK_ROOT", str(tmp_path))
     with pytest.raises(SpiceError, match="is missing"):
         spice.model_lib("tt")
+
+
+# ------------------------------------------------------------------
+# Parallel runs
+# ------------------------------------------------------------------
+
+def test_parallel_results_keep_the_item_order():
+    # later items finish first
+    def task(index, delay):
+        time.sleep(delay)
+        return index, delay
+
+    assert spice.in_parallel(task, [0.05, 0.02, 0.0], jobs=3) == [(0, 0.05), (1, 0.02), (2, 0.0)]
+
+
+def test_parallel_failure_is_raised():
+    def task(index, item):
+        if item == "bad":
+            raise SpiceError(f"item {index} failed")
+        return item
+
+    with pytest.raises(SpiceError, match="item 1 failed"):
+        spice.in_parallel(task, ["good", "bad", "good"], jobs=2)

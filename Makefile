@@ -8,12 +8,12 @@ PDK      ?= sky130A
 XSCHEMRC := $(PDK_ROOT)/$(PDK)/libs.tech/xschem/xschemrc
 MAGICRC  := $(PDK_ROOT)/$(PDK)/libs.tech/magic/$(PDK).magicrc
 
-CELLS    := sampler_core buffer nor_sr_latch phase_sampler
+CELLS    := sampler_core buffer nor_sr_latch phase_sampler strongarm_sampler
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 
-.PHONY: all setup netlists devices layout signoff test clean
+.PHONY: all setup netlists devices layout plots signoff test clean
 
-all: layout netlists
+all: layout netlists plots
 
 # ------------------------------------------------------------------
 # Python packages
@@ -62,6 +62,15 @@ layout: build/gds/phase_sampler.gds
 build/gds/phase_sampler.gds: build/devices/stamp $(wildcard kauprim/layout/*.py)
 	mkdir -p build/gds
 	$(PYTHON) -m kauprim.layout.sampler --kit $(PDK) --devices build/devices --output $@
+
+# ------------------------------------------------------------------
+# Width study plot, drawn from the committed table
+# ------------------------------------------------------------------
+
+plots: doc/width_study.png
+
+doc/width_study.png: doc/width_tables.rst kauprim/width_study.py $(SETUP)
+	$(PYTHON) -m kauprim.width_study --plot $@
 
 # ------------------------------------------------------------------
 # Sign-off and tests

@@ -46,7 +46,10 @@ capacitance is raised by the inverter's gain, limited by how far the inverter's 
 within one τ.
 
 The decision time adds the clock inverter before clkg and the two buffer inverters and the NOR SR
-latch after the latch nodes, each as C (VDD/2) / I_on. The input-referred offset combines the
+latch after the latch nodes, each as C (VDD/2) / I_on plus half the transition of its input. A
+gate below threshold draws its full current only near the end of its input swing. The input
+transition is the 2 ns CLK edge for the clock inverter, and twice the step delay of the driving
+stage for the others. The input-referred offset combines the
 kit's threshold mismatch of the input pair, the latch nMOS and the latch pMOS. A threshold shift
 of a latch device pushes the split through that device's transconductance over the same rise and
 regeneration as the input does, and it is referred to the input by the ratio of the two splits.
@@ -83,7 +86,7 @@ so the fs corners are the hardest for a pMOS input pair that must be held by the
 
 kauprim.core_bench runs a transient of the schematic core with both buffers as its load, clkg
 falling over 1 ns, and the inputs held at VDD/2 ± dv/2. Its latch time runs from clkg crossing
-VDD/2 to the latch nodes splitting by VDD/2. The comparison table of Section 7 sets it against
+VDD/2 to the latch nodes splitting by VDD/2. The comparison table of Section 8 sets it against
 the model at tt 27 C for both input pairs (nMOS at L = 0.15 um, pMOS at L = 0.35 um) over input
 differences of 1, 10 and 100 mV and input-pair widths of 0.5 to 8 um.
 
@@ -105,7 +108,7 @@ gate-drain gain and the channel share of the linear-region gate-drain capacitanc
 accepts a ratio of 0.75 to 1.5.
 
 The model's other figures are each compared once with the core bench (the second-source table
-of Section 7). The offset is checked as the input that cancels a gate shift of one latch device,
+of Section 8). The offset is checked as the input that cancels a gate shift of one latch device,
 found by bisection of the transient's decision. Supply currents agree within 0.87 to 1.31 times.
 The offset of the recommended sizing agrees within 0.72 to 1.33 times. Three cases are listed
 misses, each a test marked as expected to fail in tests/test_sizing.py.
@@ -137,7 +140,7 @@ of one latch pMOS is not overcome by any input within ±300 mV).
 4. Feasibility
 ------------------------------------------------------------------
 
-The feasibility table of Section 7 gives the model's prediction for the recommended sizing
+The feasibility table of Section 8 gives the model's prediction for the recommended sizing
 (pmos_matched, Section 6) at every row and corner of the specification, with its margin. The
 transient table gives the latch time of the same sizing from the core transient at every corner,
 and it overrides the model where the two disagree. The limits file holds the offset rows at every
@@ -155,8 +158,8 @@ The rows below are met at tt 27 C by both the model and the bench.
      - Bench
      - Limit
    * - decision_time
-     - 26.3 ns
-     - 33.4 ns latch time, plus 2.7 ns of logic from the model
+     - 29.1 ns
+     - 33.4 ns latch time, plus 5.55 ns of logic from the model
      - at most 50 ns
    * - decision_errors
      - 0
@@ -192,17 +195,17 @@ reach are listed below with the reason.
        within a factor of 9 of 50 ns at ss_cold and sf_cold (review R1). The core transient
        does not decide within 200 ns at any of the three.
    * - decision_time at ff_cold
-     - The model gives 49.2 ns, but the core transient's latch time alone is 70.4 ns, so the row
-       fails.
+     - The model gives 51.4 ns, and the core transient's latch time alone is 70.4 ns, so the
+       row fails in both.
    * - decision_time at fs_cold
-     - The latch decides in 35.8 ns in the transient, but the model adds 60 ns of logic delay,
+     - The latch decides in 35.8 ns in the transient, but the model adds 116 ns of logic delay,
        because the buffers' and SR latch's L = 0.15 um nMOS are the slow device at fs -40 C.
        The decision-path nMOS at L = 0.5 um (hazard H8) is needed there.
    * - decision_time, decision_errors and the offset rows at fs_hot
      - The kit's fs section makes the pMOS fast and the nMOS slow. At 85 C the input pMOS hold
        both latch nodes near 0.5 V against the latch nMOS, and the core transient never splits
        them by VDD/2. A latch nMOS three times wider (pmos_strong_latch) decides at fs_hot, but
-       it slows the decision at tt to 47.7 ns and misses sf_hot.
+       it slows the decision at tt to 50.5 ns and misses sf_hot.
    * - offset_sigma and offset_spread at tt_cold, ss_cold, ff_cold and sf_cold
      - The cold latch regenerates slowly, so latch mismatch acts for longer against a weaker
        input (23.7 mV at tt_cold, 159 mV at sf_cold). These corners are outside the rows of
@@ -230,7 +233,7 @@ which leaves 0.8 nA of the 5 nA for the enable logic, the level shifter and the 
 5. Attempts
 ------------------------------------------------------------------
 
-Seven sizings were judged by the model at every corner, and the attempts table of Section 7 lists
+Seven sizings were judged by the model at every corner, and the attempts table of Section 8 lists
 them. The table below gives the idea and the outcome of each. "Never" in the tables means that
 the model finds no decision, either because the nodes stall below the metastable level or
 because an input device holds the losing node up.
@@ -247,7 +250,7 @@ because an input device holds the losing node up.
        hazard H2), and the cold decision fails.
    * - nmos_long
      - nMOS pair and latch nMOS at L = 0.5 um (hazard H8). The cold decision is four times
-       faster at ss_cold (1.37 us) but still out of reach, and the offset is unchanged in kind.
+       faster at ss_cold (1.40 us) but still out of reach, and the offset is unchanged in kind.
    * - nmos_wide
      - An 8/1 um nMOS pair against a 1/0.5 um latch nMOS. The input now out-drives the latch
        and holds the losing node at sf_cold and sf_hot, and the offset stays out of reach.
@@ -261,10 +264,10 @@ because an input device holds the losing node up.
        decision at every warm corner except fs_hot.
    * - pmos_strong_latch
      - The same with a 6/0.5 um latch nMOS. It decides at fs_hot, but the decision slows to
-       47.7 ns at tt and fails at sf_hot, where the pMOS is slow.
+       50.5 ns at tt, over the limit, and fails at sf_hot, where the pMOS is slow.
    * - pmos_limited
      - An 8/0.5 um pMOS pair behind a 0.42/1 um MCLK. The vlat edge slows, so the worst supply
-       current and kickback fall to 1.79 uA and 15.6 mV, but the decision takes 44.9 ns at tt
+       current and kickback fall to 1.79 uA and 15.6 mV, but the decision takes 47.8 ns at tt
        and fails at sf_hot and fs_hot.
 
 Forward body bias of the latch, the pre-amplifier stage of "Exploring Speed Maximization of
@@ -300,7 +303,7 @@ The recommended input pair is pMOS, in parallel with the latch pMOS and with its
      - weak, so the input pair sets the decision and the latch pMOS mismatch adds little
    * - MCLK
      - 1 / 0.5
-     - enough current for a 26 ns decision at tt with a slower vlat edge than 4 um
+     - enough current for a 29 ns decision at tt with a slower vlat edge than 4 um
    * - MRL, MRR
      - 1 / 0.15
      - unchanged
@@ -318,7 +321,136 @@ offset at the cold corners and the kickback at the hot fast corners remain out o
 topology and stay in signoff/pending.
 
 ------------------------------------------------------------------
-7. Tables
+7. Input-pair width
+------------------------------------------------------------------
+
+strongarm_sampler is the four-stack StrongARM of "Exploring Speed Maximization of
+Frequency-to-Digital Conversion for Ultra-Low-Voltage VCO-Based ADCs", Section III.A, drawn as
+the complement of its Fig. 5(a). The clock device is the sampler's pMOS MCLK on clkg, a pMOS input
+pair sits in series between vlat and the latch pMOS, and reset nMOS clear san, sap and the two
+stack nodes (tl, tr) while clkg is high. Its latch nodes therefore start low like those of
+phase_sampler, so the same clock inverter, buffers and NOR SR latch follow it. Its latch, clock
+and reset devices have the sizes of phase_sampler. It is a comparison design and is never signed
+off.
+
+python -m kauprim.width_study takes each sampler's netlist as xschem writes it and changes only
+MINP and MINN. The three designs of the sweep are listed below. Each pair is at the kit's minimum
+length for its polarity, as the source sweeps minimum-length devices, and every other device is
+that of the present schematic.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 28 12 40
+
+   * - Design
+     - Input pair
+     - L (um)
+     - Position
+   * - strongarm
+     - pfet_01v8_lvt
+     - 0.35
+     - in series, from vlat to the latch pMOS sources
+   * - modified_nmos
+     - nfet_01v8_lvt
+     - 0.15
+     - beside the latch nMOS, as in the source
+   * - modified_pmos
+     - pfet_01v8_lvt
+     - 0.35
+     - beside the latch pMOS, sources on vlat
+
+Each point runs at tt 27 C with VDD = 0.6 V, vcm = VDD/2, 2 ns CLK edges and 5 fF on Q and QB.
+A first evaluation takes the opposite sign rail to rail, so the measured one must flip the SR
+latch. The decision time runs from CLK rising through VDD/2 to Q crossing VDD/2, and the latch
+time from clkg falling through VDD/2 to the latch nodes splitting by VDD/2. The evaluation lasts
+1000 ns, and a point whose outputs have not flipped by then has no decision. The sweep covers 0.5
+to 16 um as in the source, and is extended to 128 um to show where a minimum beyond that lies.
+The table at the end of this section and the figure below come from the last run of
+python -m kauprim.width_study --jobs 4 (54 points, 86 s). make plots draws the figure from the
+table into doc/width_study.png, which is not committed.
+
+.. figure:: width_study.png
+   :width: 100%
+
+   Decision and latch time against input-pair width at tt 27 C, from the width sweep table.
+
+The trend of the source's Fig. 6 appears in every design, at widths that differ by the current
+the input pair carries against the latch. The results of the trend tests in
+tests/test_width_study.py are listed below. A modified sampler passes when its shortest decision
+lies strictly inside 0.5 to 16 um and the 16 um point is at least 10 % longer. The StrongARM
+passes when no wider point decides later than a narrower one.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 10 16 54
+
+   * - Design
+     - dv (mV)
+     - Result
+     - Figures
+   * - modified_pmos
+     - 10
+     - passes
+     - 15.3 ns at 4 um, 22.6 ns at 8 um, no decision from 16 um
+   * - modified_pmos
+     - 200
+     - listed miss
+     - 12.2 ns at 4 um and 12.8 ns at 16 um, a rise of 5 %
+   * - modified_nmos
+     - 10
+     - listed miss
+     - falls to 28.9 ns at 16 um, then rises to 42.2 ns at 128 um
+   * - modified_nmos
+     - 200
+     - listed miss
+     - falls to 14.3 ns at 16 um, then rises to 20.6 ns at 128 um
+   * - strongarm
+     - 10
+     - passes
+     - falls from 36.8 ns at 0.5 um to 17.6 ns at 16 um
+   * - strongarm
+     - 200
+     - listed miss
+     - falls from 19.9 ns to 14.0 ns at 8 um, and 14.1 ns at 16 um
+
+The pMOS pair beside the latch pMOS reproduces the source's trend at 10 mV. Beyond 4 um it holds
+both latch nodes up against the 1 um latch nMOS, so the split stalls under VDD/2 from 8 um and the
+outputs no longer flip from 16 um. At 200 mV the same pair levels off, because about 9.5 ns of its
+12.2 ns is the clock inverter, the buffers and the SR latch. Its latch time alone has its minimum
+of 2.67 ns at 8 um and grows to 3.16 ns at 32 um.
+
+The nMOS pair carries a small share of the latch current at vcm = 0.3 V (hazard H12), so the
+source's minimum moves out to 16 um at both amplitudes and the decision time rises only beyond
+the source's range. The StrongARM falls as in the source at 10 mV, and levels off at 200 mV from
+4 um, with the 16 um point 0.1 ns slower than the 8 um one. In the extended widths it also turns.
+Its decision time is shortest at 16 um for 10 mV and at 8 um for 200 mV, and reaches 23.7 ns and
+19.9 ns at 128 um. A single check with MCLK widened from 4 to 32 um cut the latch time at 128 um
+from 10.4 to 7.2 ns at 10 mV and from 6.43 to 5.38 ns at 200 mV, so MCLK's current is part of the
+cause.
+
+The comparison of the source holds between the structures. At 1 um and 10 mV the modified sampler
+with the pMOS pair decides in 17.2 ns against 28.8 ns for the StrongARM, and the StrongARM needs
+16 um to reach 17.6 ns.
+
+One point decides wrongly. The modified sampler with a 0.5 um nMOS pair resolves a 200 mV input
+the wrong way, because the reset feedthrough drives both latch nodes about 29 mV below VSS, the
+input device with the higher gate conducts more in reverse, and its node starts the rise 3 mV
+ahead (review R3). test_no_point_decides_wrongly lists it as a miss. The pMOS pair is immune,
+because its sources sit on vlat.
+
+The sweep's decision time at 1 um is compared with kauprim.sizing for both pairs and both
+amplitudes by test_model_decision_within_factor_of_two, in the width model table below. The model
+gives 0.67 to 1.06 times the sweep. The first comparison gave 0.50 for the pMOS pair at 200 mV,
+because the model took every logic stage at full drive from the start of its input edge. The
+model now adds half of each input transition (Section 1), which brought the clock inverter from
+0.49 ns to 1.49 ns against 1.64 ns in the sweep. test_latch_time_against_core_bench compares the
+sweep's latch time with the core bench of Section 3 at one point. With the nMOS pair at 1 um and
+10 mV the sweep gives 30.9 ns and the core bench, which drives clkg directly, 28.7 ns.
+
+.. include:: width_tables.rst
+
+------------------------------------------------------------------
+8. Tables
 ------------------------------------------------------------------
 
 The tables below are written by python -m kauprim.study, which runs the model and the core

@@ -96,6 +96,7 @@ CLOCK_INVERTER_P = (2.0, 0.35)
 SR_LATCH_N       = (1.0, 0.15)
 SR_LATCH_P       = (1.0, 0.35)
 OUTPUT_LOAD_F    = 5e-15
+CLOCK_EDGE_NS    = 2.0
 
 
 # ------------------------------------------------------------------
@@ -666,7 +667,13 @@ class Core:
         return load * self.vdd / 2 / drive * 1e9
 
     def logic_delay_ns(self):
-        """CLK to clkg, and a latch node at VDD/2 to Q at VDD/2, for the slower output edge."""
+        """CLK to clkg, and a latch node at VDD/2 to Q at VDD/2, for the slower output edge.
+
+        A gate below threshold draws its full current only near the end of its input
+        swing, so each stage also waits half the transition of its input. That is half
+        the CLK edge for the clock inverter, and for a later stage the step delay of the
+        stage driving it, whose full swing at the same current takes twice that delay.
+        """
         c = self.corner
         clk_n = c.sized("nfet_01v8_lvt", CLOCK_INVERTER_N)
         sr_n, sr_p = c.sized("nfet_01v8_lvt", SR_LATCH_N), c.sized("pfet_01v8_lvt", SR_LATCH_P)
@@ -675,7 +682,8 @@ class Core:
         clkg_load = (s.w_clock * self.mclk.cgg + 2 * s.w_reset * self.mreset.cgg
                      + CLOCK_INVERTER_N[0] * clk_n.cgd
                      + CLOCK_INVERTER_P[0] * c.sized("pfet_01v8_lvt", CLOCK_INVERTER_P).cgd)
-        to_clkg = self.gate_delay_ns(clkg_load, CLOCK_INVERTER_N[0] * clk_n.ion)
+        to_clkg = self.gate_delay_ns(clkg_load, CLOCK_INVERTER_N[0] * clk_n.ion) \
+            + CLOCK_EDGE_NS / 2
 
         stage_gate = s.w_buffer_n * self.buf_n.cgg + s.w_buffer_p * self.buf_p.cgg
         sr_gate = SR_LATCH_N[0] * sr_n.cgg + SR_LATCH_P[0] * sr_p.cgg
@@ -684,7 +692,8 @@ class Core:
         falling = self.gate_delay_ns(sr_gate + OUTPUT_LOAD_F, SR_LATCH_N[0] * sr_n.ion)
         # the rising output pulls up through two series pMOS
         rising = self.gate_delay_ns(sr_gate + OUTPUT_LOAD_F, SR_LATCH_P[0] * sr_p.ion / 2)
-        return to_clkg, first + second + falling + rising
+        stages = [first, second, falling, rising]
+        return to_clkg, sum(stages) + sum(stages[:-1])
 
     def decision_time(self, dv):
         """Rising CLK at VDD/2 to the correct output at VDD/2, and the sign of the decision."""

@@ -9,7 +9,7 @@ from kauprim import spice
 from conftest import ROOT, make
 
 NETLIST = ROOT / "build" / "netlist"
-CELLS   = ("sampler_core", "buffer", "nor_sr_latch", "phase_sampler")
+CELLS   = ("sampler_core", "buffer", "nor_sr_latch", "phase_sampler", "strongarm_sampler")
 
 # ------------------------------------------------------------------
 # Reference tables
@@ -20,6 +20,7 @@ PINS = {
     "buffer":        "A Y VDD VSS",
     "nor_sr_latch":  "S R QL QLB VDD VSS",
     "phase_sampler": "CLK INP INN Q QB VDD VSS",
+    "strongarm_sampler": "CLK INP INN Q QB VDD VSS",
 }
 
 # name, kind, drain, gate, source, bulk, W um, L um
@@ -55,15 +56,33 @@ DEVICES = {
         ("MCKN", "nfet", "clkg", "CLK",  "VSS",  "VSS", 2,    0.15),
         ("MCKP", "pfet", "clkg", "CLK",  "VDD",  "VDD", 2,    0.35),
     ],
+    "strongarm_sampler": [
+        ("MCKN", "nfet", "clkg", "CLK",  "VSS",  "VSS", 2,    0.15),
+        ("MCKP", "pfet", "clkg", "CLK",  "VDD",  "VDD", 2,    0.35),
+        ("MCLK", "pfet", "vlat", "clkg", "VDD",  "VDD", 4,    0.5),
+        ("MINP", "pfet", "tl",   "INP",  "vlat", "VDD", 4,    0.35),
+        ("MINN", "pfet", "tr",   "INN",  "vlat", "VDD", 4,    0.35),
+        ("MPL",  "pfet", "san",  "sap",  "tl",   "VDD", 2,    0.35),
+        ("MPR",  "pfet", "sap",  "san",  "tr",   "VDD", 2,    0.35),
+        ("MNL",  "nfet", "san",  "sap",  "VSS",  "VSS", 1,    0.15),
+        ("MNR",  "nfet", "sap",  "san",  "VSS",  "VSS", 1,    0.15),
+        ("MRL",  "nfet", "san",  "clkg", "VSS",  "VSS", 1,    0.15),
+        ("MRR",  "nfet", "sap",  "clkg", "VSS",  "VSS", 1,    0.15),
+        ("MTL",  "nfet", "tl",   "clkg", "VSS",  "VSS", 1,    0.15),
+        ("MTR",  "nfet", "tr",   "clkg", "VSS",  "VSS", 1,    0.15),
+    ],
 }
 
-# name, cell, nodes in pin order
-INSTANCES = [
-    ("xcore", "sampler_core", "clkg INP INN san sap VDD VSS"),
+# name, cell, nodes in pin order, for each top level
+BUFFERS = [
     ("xbufl", "buffer",       "san san_buf VDD VSS"),
     ("xbufr", "buffer",       "sap sap_buf VDD VSS"),
     ("xsr",   "nor_sr_latch", "sap_buf san_buf Q QB VDD VSS"),
 ]
+INSTANCES = {
+    "phase_sampler":     [("xcore", "sampler_core", "clkg INP INN san sap VDD VSS"), *BUFFERS],
+    "strongarm_sampler": BUFFERS,
+}
 
 # ------------------------------------------------------------------
 # Bench stimulus, times in ns
@@ -154,17 +173,18 @@ def test_netlist_devices_and_sizes(netlists, cell):
         assert values["nf"] == "1", name
 
 
-def test_top_level_instances(netlists):
-    cells, _ = netlists["phase_sampler"]
-    cards = {card[0]: card for card in cells["phase_sampler"]["cards"]}
+@pytest.mark.parametrize("top", INSTANCES)
+def test_top_level_instances(netlists, top):
+    cells, _ = netlists[top]
+    cards = {card[0]: card for card in cells[top]["cards"] if card[0].startswith("x")}
+    assert set(cards) == {name for name, _, _ in INSTANCES[top]}
 
-    for name, cell, nodes in INSTANCES:
+    for name, cell, nodes in INSTANCES[top]:
         card = cards[name]
         words = [word for word in card if "=" not in word]
         assert words[1:-1] == nodes.split(), name
         assert words[-1] == cell, name
         assert "m" not in parameters(card), name
-    for cell in ("sampler_core", "buffer", "nor_sr_latch"):
         assert cells[cell]["pins"] == PINS[cell].split()
         assert cells[cell]["cards"] == netlists[cell][0][cell]["cards"]
 

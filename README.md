@@ -42,7 +42,7 @@ The repository is laid out as follows.
 
 | Path | Contents |
 |---|---|
-| xschem/ | schematics and symbols |
+| xschem/ | schematics and symbols, with the StrongARM comparison sampler |
 | magic/devices.tcl | device cells from the sky130 generators |
 | kauprim/layout/ | klayout.db generators and the sampler floorplan |
 | kauprim/spice.py | single-threaded ngspice runner for benches and studies |
@@ -51,8 +51,9 @@ The repository is laid out as follows.
 | kauprim/sizing.py | hand model of the decision time, offset, supply current and kickback |
 | kauprim/core_bench.py | transient bench of the schematic core, the model's second source |
 | kauprim/study.py | sizing attempts and the tables of the sizing study |
+| kauprim/width_study.py | input-pair width sweep of phase_sampler and strongarm_sampler |
 | signoff/ | sign-off configuration, the specification's limits and the pending list |
-| doc/ | design review table and sizing study |
+| doc/ | design review table, sizing study and width study |
 | tests/ | pytest files, with faults/ for the planted layout faults |
 
 Build products go to build/ and are never committed. The limits file
@@ -61,12 +62,15 @@ with `rsync -rl --exclude pending ../shared/lock/ .`.
 
 ## 4. Generated files
 
-Two committed files come from the project's own generators, which are rerun whenever their
+Three committed files come from the project's own generators, which are rerun whenever their
 inputs change. Each file's first line names its generator. The tests regenerate the tt rows of
 two devices of the fixture and every model figure of the tables, and compare them with the
-committed files. The simulated columns of the tables are compared with the model, not rerun.
+committed files. The simulated columns of the sizing tables are compared with the model, not
+rerun. The width tables are rerun whole by tests/test_width_study.py and compared point by point.
+`make plots` draws doc/width_study.png from the width tables, and the PNG is not committed.
 
 | File | Generator | Time of the last run |
 |---|---|---|
 | kauprim/data/device_parameters.csv | `python -m kauprim.characterise --jobs 4` | 306 s |
-| doc/sizing_tables.rst | `python -m kauprim.study --jobs 3` | 28 s |
+| doc/sizing_tables.rst | `python -m kauprim.study --jobs 3` | 365 s |
+| doc/width_tables.rst | `python -m kauprim.width_study --jobs 4` | 86 s |

@@ -374,8 +374,8 @@ table into doc/width_study.png, which is not committed.
 
    Decision and latch time against input-pair width at tt 27 C, from the width sweep table.
 
-The trend of the source's Fig. 6 appears in every design, at widths that differ by the current
-the input pair carries against the latch. The results of the trend tests in
+Every design has a shortest decision somewhere in the extended sweep, at a width set by the
+current its input pair carries against the latch. The results of the trend tests in
 tests/test_width_study.py are listed below. A modified sampler passes when its shortest decision
 lies strictly inside 0.5 to 16 um and the 16 um point is at least 10 % longer. The StrongARM
 passes when no wider point decides later than a narrower one.
@@ -419,9 +419,9 @@ outputs no longer flip from 16 um. At 200 mV the same pair levels off, because a
 12.2 ns is the clock inverter, the buffers and the SR latch. Its latch time alone has its minimum
 of 2.67 ns at 8 um and grows to 3.16 ns at 32 um.
 
-The nMOS pair carries a small share of the latch current at vcm = 0.3 V (hazard H12), so the
-source's minimum moves out to 16 um at both amplitudes and the decision time rises only beyond
-the source's range. The StrongARM falls as in the source at 10 mV, and levels off at 200 mV from
+At vcm = 0.3 V a 1 um nMOS input device carries 37 times less than the latch nMOS (attempts
+table), so the pair approaches the latch's current only near 16 um. The minimum moves out to
+16 um at both amplitudes, and the decision time rises only beyond the source's range. The StrongARM falls as in the source at 10 mV, and levels off at 200 mV from
 4 um, with the 16 um point 0.1 ns slower than the 8 um one. In the extended widths it also turns.
 Its decision time is shortest at 16 um for 10 mV and at 8 um for 200 mV, and reaches 23.7 ns and
 19.9 ns at 128 um. A single check with MCLK widened from 4 to 32 um cut the latch time at 128 um
@@ -433,10 +433,10 @@ with the pMOS pair decides in 17.2 ns against 28.8 ns for the StrongARM, and the
 16 um to reach 17.6 ns.
 
 One point decides wrongly. The modified sampler with a 0.5 um nMOS pair resolves a 200 mV input
-the wrong way, because the reset feedthrough drives both latch nodes about 29 mV below VSS, the
-input device with the higher gate conducts more in reverse, and its node starts the rise 3 mV
-ahead (review R3). test_no_point_decides_wrongly lists it as a miss. The pMOS pair is immune,
-because its sources sit on vlat.
+the wrong way. The reset feedthrough drives both latch nodes about 29 mV below VSS, where the
+input device with the higher gate conducts more in reverse (review R3), and in the run san, the
+node of that device, starts the rise 3 mV ahead of sap. test_no_point_decides_wrongly lists it as
+a miss. No point of the pMOS pair, whose sources sit on vlat, decides wrongly.
 
 The sweep's decision time at 1 um is compared with kauprim.sizing for both pairs and both
 amplitudes by test_model_decision_within_factor_of_two, in the width model table below. The model

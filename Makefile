@@ -11,7 +11,7 @@ MAGICRC  := $(PDK_ROOT)/$(PDK)/libs.tech/magic/$(PDK).magicrc
 CELLS    := sampler_core buffer nor_sr_latch phase_sampler strongarm_sampler
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 
-.PHONY: all setup netlists devices layout plots signoff test clean
+.PHONY: all setup netlists devices layout primitives plots guard-ring signoff test clean
 
 all: layout netlists plots
 
@@ -57,11 +57,31 @@ build/devices/stamp: magic/devices.tcl $(wildcard kauprim/layout/*.py) $(SETUP)
 # Layout
 # ------------------------------------------------------------------
 
-layout: build/gds/phase_sampler.gds
+layout: build/gds/phase_sampler.gds primitives
 
 build/gds/phase_sampler.gds: build/devices/stamp $(wildcard kauprim/layout/*.py)
 	mkdir -p build/gds
 	$(PYTHON) -m kauprim.layout.sampler --kit $(PDK) --devices build/devices --output $@
+
+# ------------------------------------------------------------------
+# Primitive demo cells, each with its netlist
+# ------------------------------------------------------------------
+
+primitives: build/primitives.stamp
+
+build/primitives.stamp: $(wildcard kauprim/layout/*.py) $(SETUP)
+	mkdir -p build/gds build/netlist
+	$(PYTHON) -m kauprim.layout.primitives --kit $(PDK) --gds build/gds --netlists build/netlist
+	touch $@
+
+# ------------------------------------------------------------------
+# Guard rings of the extracted sampler
+# ------------------------------------------------------------------
+
+guard-ring: layout netlists
+	signoff extract signoff/phase_sampler.toml phase_sampler
+	$(PYTHON) -m kauprim.checks.guard_ring --cell phase_sampler --rings signoff/guard_rings.toml \
+	    --gds build/gds/phase_sampler.gds --netlist build/extracted/phase_sampler.spice
 
 # ------------------------------------------------------------------
 # Width study plot, drawn from the committed table
@@ -79,7 +99,7 @@ doc/width_study.png: doc/width_tables.rst kauprim/width_study.py $(SETUP)
 signoff: layout netlists
 	signoff run signoff/phase_sampler.toml
 
-test: layout netlists
+test: layout netlists guard-ring
 	$(PYTHON) -m pytest -q
 
 clean:

@@ -374,10 +374,11 @@ whole sign-off run of Section 1.
      - medium
      - Removing one p-tap ring or all 108 of its contacts passes sign-off, because another ring
        still ties the substrate.
-     - Not fixed. No guard-ring check exists, and the guard_ring_removed fault is not written.
-       tests/test_layout.py::test_rings_enclose_their_devices checks that each device sits in a
-       closed ring of the right kind, and does not look at the contacts.
-     - Pending ``kauprim:check:guard_ring`` and ``kauprim:fault:guard_ring_removed``.
+     - Fixed with the primitives. The sampler's rings are drawn by ptap_ring and nwell_ring, and
+       kauprim.checks.guard_ring runs on the extracted sampler in make test. It fails a listed
+       ring that is missing, open, without contacts on a side or on another net.
+     - tests/test_guard_ring.py, and the fault guard_ring_removed in signoff's faults check,
+       which the guard-ring check catches.
    * - F8
      - medium
      - Device cell names keep two decimals, so L = 0.355 um and L = 0.35 um share a name and one

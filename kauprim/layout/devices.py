@@ -8,7 +8,7 @@ from pathlib import Path
 
 import klayout.db as db
 
-from .tech import GRID, LAYERS, RULES, LayoutError, check_kit
+from .tech import GRID, LAYERS, RULES, LayoutError, check_kit, read_gds
 
 
 @dataclass(frozen=True)
@@ -99,17 +99,9 @@ def read_cell(layout, folder, size):
     if not path.is_file():
         raise LayoutError(f"device cell {path} is missing: run magic/devices.tcl first")
 
-    source = db.Layout()
-    try:
-        source.read(str(path))
-    except RuntimeError as error:
-        raise LayoutError(f"{path} cannot be read as GDS: {error}") from None
-    tops = [cell.name for cell in source.top_cells()]
-    if tops != [size.name]:
-        raise LayoutError(f"{path} must hold the one top cell {size.name}, not {tops}")
-
+    _, source = read_gds(path, size.name)
     cell = layout.create_cell(size.name)
-    cell.copy_tree(source.cell(size.name))
+    cell.copy_tree(source)
 
     def shapes(name):
         index = layout.find_layer(*LAYERS[name])

@@ -11,7 +11,8 @@ from pathlib import Path
 import klayout.db as db
 
 from .devices import DeviceSize, read_cell
-from .rings import tap_ring, via1, via2
+from .primitives import nwell_ring, ptap_ring
+from .rings import via1, via2
 from .tech import (DBU, GRID, LAYERS, TAP_WIDTH, VIA1_PAD_X, LayoutError, box, check_kit,
                    label)
 
@@ -322,7 +323,11 @@ def draw_row(top, cells, row, ring_net, placements, y_top, record, trunk_spans, 
     ring_bottom = below.edge - below.depth
 
     kind = "ptap" if ring_net == "VSS" else "ntap"
-    tap_ring(top, kind, ring_left, ring_bottom, ring_right, ring_top)
+    centre_line = db.Box(ring_left, ring_bottom, ring_right, ring_top)
+    draw_ring = ptap_ring if kind == "ptap" else nwell_ring
+    ring_cell, _ = draw_ring(top.layout(), f"{row}_ring", centre_line, ring_net)
+    top.insert(db.CellInstArray(ring_cell.cell_index(), db.Trans())).flatten()
+    ring_cell.delete()
     record["rings"].append({"row": row, "kind": kind, "net": ring_net,
                             "centre_line": [ring_left, ring_bottom, ring_right, ring_top]})
 

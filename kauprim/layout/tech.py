@@ -61,6 +61,21 @@ VIA2_PAD_MET3   = 400
 IMPLANT_MARGIN  = 125
 NWELL_MARGIN    = 180
 
+# Finger rows, with the spacings of Magic's sky130 generators
+GATE_ENDCAP     = 130
+CUT_TO_GATE     = 60
+DIFF_PAST_CUT   = 60
+CUT_CLEARANCE   = 60
+HEAD_GAP        = 235
+HEAD_ENCLOSURE  = 80
+HEAD_MIN        = LICON + 2 * HEAD_ENCLOSURE
+NPC_ENCLOSURE   = 100
+POLY_SPACE      = 210
+LI_PAST_CUT     = 80
+MET1_PAST_CUT   = 60
+MET1_BESIDE_CUT = 30
+LVT_MARGIN      = 180
+
 
 class LayoutError(ValueError):
     """A generator was asked for something the kit or the project does not allow."""
@@ -96,3 +111,16 @@ def label(cell, metal, text, x, y, half=150):
     cell.shapes(layout.layer(*pin_layer)).insert(db.Box(x - half, y - half, x + half, y + half))
     cell.shapes(layout.layer(*text_layer)).insert(db.Text(text, x, y))
     cell.shapes(layout.layer(*pin_layer)).insert(db.Text(text, x, y))
+
+
+def read_gds(path, cell_name):
+    """A GDS file's layout and its cell of that name, which must be its only top cell."""
+    layout = db.Layout()
+    try:
+        layout.read(str(path))
+    except RuntimeError as error:
+        raise LayoutError(f"{path} cannot be read as GDS: {error}") from None
+    tops = [cell.name for cell in layout.top_cells()]
+    if tops != [cell_name]:
+        raise LayoutError(f"{path} must hold the one top cell {cell_name}, not {tops}")
+    return layout, layout.cell(cell_name)

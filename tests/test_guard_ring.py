@@ -1,0 +1,239 @@
+# ------------------------------------------------------------------
+# test_guard_ring.py   guard-ring check on demo cells and broken copies
+# ------------------------------------------------------------------
+
+import klayout.db as db
+import pytest
+
+from kauprim.checks import guard_ring
+from kauprim.checks.layout_nets import CheckError
+from kauprim.layout import primitives
+from kauprim.layout.tech import LABELS, LAYERS, TAP_WIDTH
+
+from conftest import ROOT
+
+CASES = ROOT / "tests" / "cases" / "guard_ring"
+RINGS = CASES / "rings.toml"
+DEMOS = primitives.demo_cells()
+
+
+def write(tmp_path, name, change=None):
+    """A demo cell written to GDS, after an optional change to its shapes."""
+    layout = db.Layout()
+    layout.dbu = 0.001
+    cell, record = DEMOS[name](layout, name)
+    if change:
+        change(layout, cell, record["tie"]["centre_line"])
+    path = tmp_path / f"{name}.gds"
+    layout.write(str(path))
+    return path
+
+
+def run(tmp_path, name="demo_ptap_ring", change=None, netlist=None, rings=RINGS):
+    gds = write(tmp_path, name, change)
+    return guard_ring.check(gds, netlist or CASES / f"{name}.spice", rings, name)
+
+
+def erase(layout, cell, layer_name, window):
+    index = layout.layer(*LAYERS[layer_name])
+    kept = db.Region(cell.shapes(index)) - db.Region(window)
+    cell.shapes(index).clear()
+    cell.shapes(index).insert(kept)
+
+
+# ------------------------------------------------------------------
+# Broken copies
+# ------------------------------------------------------------------
+
+SECOND_RING = """
+[[ring]]
+cell  = "demo_ptap_ring"
+name  = "second_n"
+kind  = "ptap"
+net   = "VSS"
+gates = 6
+"""
+
+
+def left_side(centre_line):
+    left, bottom, _, top = centre_line
+    half = TAP_WIDTH // 2
+    return db.Box(left - half, bottom + half, left + half, top - half)
+
+
+def strip_left_side(layout, cell, centre_line):
+    for name in guard_ring.CUTS:
+        erase(layout, cell, name, left_side(centre_line))
+
+
+def keep_one_left_contact(layout, cell, centre_line):
+    window = left_side(centre_line)
+    for name in guard_ring.CUTS:
+        index = layout.layer(*LAYERS[name])
+        cuts = sorted((db.Region(cell.shapes(index)) & db.Region(window)).each(),
+                      key=lambda polygon: polygon.bbox().bottom)
+        erase(layout, cell, name, window)
+        cell.shapes(index).insert(cuts[len(cuts) // 2])
+
+
+def cut_right_side(layout, cell, centre_line):
+    _, bottom, right, top = centre_line
+    middle = (bottom + top) // 2
+    window = db.Box(right - TAP_WIDTH, middle - 500, right + TAP_WIDTH, middle + 500)
+    for name in ("tap", "li", "met1", "licon", "mcon"):
+        erase(layout, cell, name, window)
+
+
+def remove_ring(layout, cell, centre_line):
+    left, bottom, right, top = centre_line
+    outer = db.Box(left - TAP_WIDTH, bottom - TAP_WIDTH, right + TAP_WIDTH, top + TAP_WIDTH)
+    inner = db.Box(left + TAP_WIDTH, bottom + TAP_WIDTH, right - TAP_WIDTH, top - TAP_WIDTH)
+    index = layout.layer(*LAYERS["tap"])
+    kept = db.Region(cell.shapes(index)) - (db.Region(outer) - db.Region(inner))
+    cell.shapes(index).clear()
+    cell.shapes(index).insert(kept)
+
+
+def relabel_ring(layout, cell, centre_line):
+    _, bottom, _, _ = centre_line
+    for number, datatype in LABELS["met1"]:
+        for shape in cell.shapes(layout.layer(number, datatype)).each():
+            if shape.is_text() and shape.text.y == bottom:
+                shape.text = db.Text("out", shape.text.trans)
+
+
+# ------------------------------------------------------------------
+# Clean cells
+# ------------------------------------------------------------------
+
+@pytest.mark.parametrize("name", ["demo_ptap_ring", "demo_nwell_ring"])
+def test_clean_demo_passes(tmp_path, name):
+    failures, passes = run(tmp_path, name)
+    assert failures == []
+    assert len(passes) == 1 and "closed" in passes[0]
+
+
+# ------------------------------------------------------------------
+# Each fault fails
+# ------------------------------------------------------------------
+
+def test_side_without_contacts_fails(tmp_path):
+    failures, _ = run(tmp_path, change=strip_left_side)
+    assert failures == ["ring mirror_n: no contacts on the left side(s)"]
+
+
+def test_one_contact_on_a_side_passes(tmp_path):
+    failures, passes = run(tmp_path, change=keep_one_left_contact)
+    assert failures == []
+    assert "at least 1 contacts of each cut on each side" in passes[0]
+
+
+def test_ring_cut_open_fails(tmp_path):
+    failures, _ = run(tmp_path, change=cut_right_side)
+    assert any("no closed ptap ring around 6 gates, and 1 open tap shape(s) found" in line
+               for line in failures), failures
+
+
+def test_removed_ring_fails(tmp_path):
+    failures, _ = run(tmp_path, change=remove_ring)
+    assert any("so it is missing or open" in line for line in failures), failures
+    assert any("6 nfet gate(s) lie outside every ptap ring" in line for line in failures)
+
+
+def test_ring_labelled_as_another_net_fails(tmp_path):
+    failures, _ = run(tmp_path, change=relabel_ring)
+    assert any("tied to the net labelled VSS, out, not VSS" in line for line in failures), \
+        failures
+
+
+def test_ring_listed_on_another_net_fails(tmp_path):
+    rings = tmp_path / "rings.toml"
+    rings.write_text(RINGS.read_text().replace('net   = "VSS"', 'net   = "out"'))
+    failures, _ = run(tmp_path, rings=rings)
+    assert any("tied to the net labelled VSS, not out" in line for line in failures), failures
+
+
+def test_bulk_on_another_net_fails(tmp_path):
+    netlist = tmp_path / "demo_ptap_ring.spice"
+    text = (CASES / "demo_ptap_ring.spice").read_text()
+    netlist.write_text(text.replace("X3 out ref VSS VSS", "X3 out ref VSS out"))
+    failures, _ = run(tmp_path, netlist=netlist)
+    assert failures == ["nfet bulk on out in the extracted netlist, not on a ptap ring's net"]
+
+
+def test_every_ring_needs_its_own_match(tmp_path):
+    rings = tmp_path / "rings.toml"
+    rings.write_text(RINGS.read_text() + SECOND_RING)
+    failures, _ = run(tmp_path, rings=rings)
+    assert failures == ["ring second_n: no closed ptap ring around 6 gates, so it is missing "
+                        "or open"]
+
+
+# ------------------------------------------------------------------
+# Missing and garbled inputs
+# ------------------------------------------------------------------
+
+def test_missing_inputs_fail(tmp_path):
+    gds = write(tmp_path, "demo_ptap_ring")
+    netlist = CASES / "demo_ptap_ring.spice"
+    for arguments, message in [
+        ((tmp_path / "absent.gds", netlist, RINGS), "layout .* is missing"),
+        ((gds, tmp_path / "absent.spice", RINGS), "extracted netlist .* is missing"),
+        ((gds, netlist, tmp_path / "absent.toml"), "ring list .* is missing"),
+    ]:
+        with pytest.raises(CheckError, match=message):
+            guard_ring.check(*arguments, "demo_ptap_ring")
+
+
+@pytest.mark.parametrize("change, message", [
+    (("X0 VSS ref ref VSS sky130_fd_pr__nfet_01v8_lvt", "X0 VSS ref sky130_fd_pr__nfet_01v8_lvt"),
+     "cannot read the device line"),
+    ((".subckt demo_ptap_ring", ".subckt other_cell"), "holds no subcircuit demo_ptap_ring"),
+    (("Cw1 VSS ref 4.0e-15", "Lw1 VSS ref 4.0e-15"), "unexpected line"),
+], ids=["short_device", "other_cell", "unknown_element"])
+def test_garbled_netlist_fails(tmp_path, change, message):
+    netlist = tmp_path / "garbled.spice"
+    netlist.write_text((CASES / "demo_ptap_ring.spice").read_text().replace(*change))
+    with pytest.raises(CheckError, match=message):
+        run(tmp_path, netlist=netlist)
+
+
+@pytest.mark.parametrize("text, message", [
+    ("[[ring]]\ncell = 'demo_ptap_ring'\nname = 'x'\nkind = 'ptap'\nnet = 'VSS'\n", "keys"),
+    ("[[ring]]\ncell = 'demo_ptap_ring'\nname = 'x'\nkind = 'ntub'\nnet = 'VSS'\ngates = 6\n",
+     "kind 'ntub'"),
+    ("[[ring]]\ncell = 'demo_ptap_ring'\nname = 'x'\nkind = 'ptap'\nnet = 'VSS'\ngates = 0\n",
+     "positive whole number"),
+    ("[[ring]\ncell = 'demo_ptap_ring'\n", "cannot be read"),
+    ("[[ring]]\ncell = 'other'\nname = 'x'\nkind = 'ptap'\nnet = 'VSS'\ngates = 6\n",
+     "lists no ring for cell demo_ptap_ring"),
+], ids=["missing_key", "kind", "gates", "toml", "other_cell"])
+def test_garbled_ring_list_fails(tmp_path, text, message):
+    rings = tmp_path / "rings.toml"
+    rings.write_text(text)
+    with pytest.raises(CheckError, match=message):
+        run(tmp_path, rings=rings)
+
+
+def test_garbled_gds_fails(tmp_path):
+    gds = tmp_path / "demo_ptap_ring.gds"
+    gds.write_text("not a layout\n")
+    with pytest.raises(CheckError, match="cannot be read as GDS"):
+        guard_ring.check(gds, CASES / "demo_ptap_ring.spice", RINGS, "demo_ptap_ring")
+
+
+def test_command_line_fails_when_it_cannot_run(tmp_path, capsys):
+    code = guard_ring.main(["--gds", str(tmp_path / "absent.gds"), "--netlist",
+                            str(CASES / "demo_ptap_ring.spice"), "--rings", str(RINGS),
+                            "--cell", "demo_ptap_ring"])
+    output = capsys.readouterr().out
+    assert code == 1
+    assert "cannot run" in output and output.strip().endswith("GUARD RING FAIL demo_ptap_ring")
+
+
+def test_command_line_passes_a_clean_cell(tmp_path, capsys):
+    gds = write(tmp_path, "demo_ptap_ring")
+    code = guard_ring.main(["--gds", str(gds), "--netlist", str(CASES / "demo_ptap_ring.spice"),
+                            "--rings", str(RINGS), "--cell", "demo_ptap_ring"])
+    assert code == 0
+    assert capsys.readouterr().out.strip().endswith("GUARD RING PASS demo_ptap_ring")

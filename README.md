@@ -14,7 +14,7 @@ installing the Python packages of pyproject.toml on first use.
 | Command | What it does |
 |---|---|
 | `make signoff` | builds every netlist and layout from source and signs the block off |
-| `make test` | builds the same views and runs the tests with pytest |
+| `make test` | builds the same views, runs the guard-ring check on the extracted sampler and runs the tests with pytest |
 
 CI runs `.ci/run`, which installs the system packages it needs, runs both commands and prints
 signoff/pending.
@@ -44,7 +44,8 @@ The repository is laid out as follows.
 |---|---|
 | xschem/ | schematics and symbols, with the StrongARM comparison sampler |
 | magic/devices.tcl | device cells from the sky130 generators |
-| kauprim/layout/ | klayout.db generators and the sampler floorplan |
+| kauprim/layout/ | klayout.db generators, the primitives with their demo cells, and the sampler floorplan |
+| kauprim/checks/ | the guard-ring check on a GDS and its extracted netlist |
 | kauprim/spice.py | single-threaded ngspice runner for benches and studies |
 | kauprim/characterise.py | single-device characterisation that writes the device fixture |
 | kauprim/data/ | the device fixture read by the hand model |
@@ -52,9 +53,9 @@ The repository is laid out as follows.
 | kauprim/core_bench.py | transient bench of the schematic core, the model's second source |
 | kauprim/study.py | sizing attempts and the tables of the sizing study |
 | kauprim/width_study.py | input-pair width sweep of phase_sampler and strongarm_sampler |
-| signoff/ | sign-off configuration, the specification's limits and the pending list |
-| doc/ | design review table, sizing study and width study |
-| tests/ | pytest files, with faults/ for the planted layout faults |
+| signoff/ | sign-off configuration, the specification's limits, the pending list and the guard rings each cell keeps |
+| doc/ | design review table, primitives, sizing study and width study |
+| tests/ | pytest files, with faults/ for the planted layout faults and cases/ for inputs written here |
 
 Build products go to build/ and are never committed. The limits file
 signoff/phase_sampler.limits.toml is an unchanged copy of the locked specification, refreshed

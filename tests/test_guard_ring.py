@@ -134,6 +134,27 @@ def test_ring_cut_open_fails(tmp_path):
                for line in failures), failures
 
 
+def test_kit_diode_line_is_read(tmp_path):
+    netlist = tmp_path / "demo_ptap_ring.spice"
+    text = (CASES / "demo_ptap_ring.spice").read_text()
+    netlist.write_text(text.replace("Cw0", "D0 VSS out sky130_fd_pr__diode_pw2nd_05v5 area=0.1\n"
+                                    "XD1 VSS out sky130_fd_pr__diode_pw2nd_05v5 area=0.1\nCw0"))
+    with pytest.raises(CheckError, match="unexpected line 'D0"):
+        run(tmp_path, netlist=netlist)
+    netlist.write_text(text.replace("Cw0", "XD1 VSS out sky130_fd_pr__diode_pw2nd_05v5 "
+                                    "area=0.1\nCw0"))
+    failures, _ = run(tmp_path, netlist=netlist)
+    assert failures == []
+
+
+def test_tap_without_implant_is_no_ring(tmp_path):
+    def strip_implant(layout, cell, centre_line):
+        cell.shapes(layout.layer(*LAYERS["psdm"])).clear()
+
+    failures, _ = run(tmp_path, change=strip_implant)
+    assert any("no closed ptap ring around 6 gates" in line for line in failures), failures
+
+
 def test_removed_ring_fails(tmp_path):
     failures, _ = run(tmp_path, change=remove_ring)
     assert any("so it is missing or open" in line for line in failures), failures
@@ -190,7 +211,9 @@ def test_missing_inputs_fail(tmp_path):
      "cannot read the device line"),
     ((".subckt demo_ptap_ring", ".subckt other_cell"), "holds no subcircuit demo_ptap_ring"),
     (("Cw1 VSS ref 4.0e-15", "Lw1 VSS ref 4.0e-15"), "unexpected line"),
-], ids=["short_device", "other_cell", "unknown_element"])
+    (("X5 VSS VSS VSS VSS sky130_fd_pr__nfet_01v8_lvt", "X5 VSS VSS VSS VSS other_device"),
+     "cannot read the device line"),
+], ids=["short_device", "other_cell", "unknown_element", "unknown_device"])
 def test_garbled_netlist_fails(tmp_path, change, message):
     netlist = tmp_path / "garbled.spice"
     netlist.write_text((CASES / "demo_ptap_ring.spice").read_text().replace(*change))

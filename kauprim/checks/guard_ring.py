@@ -69,6 +69,7 @@ def read_rings(path, cell):
 
 DEVICE = re.compile(r"^X\S+\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s+sky130_fd_pr__(nfet|pfet)_\S+"
                     r"(\s+\S+=\S+)*\s*$")
+OTHER  = re.compile(r"^X\S+(\s+[^\s=]+)+\s+sky130_fd_pr__(?!nfet|pfet)\w+(\s+\S+=\S+)*\s*$")
 
 
 def read_bulks(path, cell):
@@ -99,7 +100,7 @@ def read_bulks(path, cell):
             match = DEVICE.match(line)
             if match:
                 bulks[match.group(5)].add(match.group(4))
-            elif "sky130_fd_pr__" in line and "fet_" in line:
+            elif not OTHER.match(line):
                 raise CheckError(f"{path}, line {number}: cannot read the device line {line!r}")
         elif inside and line[0] in "CcRr":
             continue
@@ -121,7 +122,8 @@ def find_rings(layout, cell):
     rings, open_shapes = [], []
     for polygon in taps.each():
         shape = db.Region(polygon)
-        kind = max(KINDS, key=lambda name: (shape & implants[name]).area())
+        covered = {name: (shape & implants[name]).area() for name in KINDS}
+        kind = max(covered, key=covered.get) if any(covered.values()) else None
         if polygon.holes() == 1:
             hole = db.Polygon(list(polygon.each_point_hole(0)))
             rings.append(Ring(polygon.bbox(), hole, polygon, kind))
@@ -131,7 +133,7 @@ def find_rings(layout, cell):
 
 
 def narrowest(polygon):
-    """Width of a tap strip, as the area over half the perimeter of its hull."""
+    """Width of a tap strip, as twice its area over its perimeter."""
     return max(1, 2 * polygon.area() // max(1, polygon.perimeter()))
 
 

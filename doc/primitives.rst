@@ -110,6 +110,18 @@ from a signoff run on the build of this change, in which drc and lvs passed on e
    * - demo_mirror
      - nfet 1/0.5 um, 2 reference and 6 output fingers
      - 102.22
+   * - demo_interdigitated_pair_p
+     - pfet 0.42/0.35 um, 4 fingers each, in an n-well ring
+     - 76.078
+   * - demo_common_centroid_pair_wide
+     - nfet 4/1 um, 8 fingers each, in a p-tap ring
+     - 295.06
+   * - demo_cross_coupled_quad_n
+     - nfet 2/0.5 um, 8 fingers each in two rows, source VSS, in a p-tap ring
+     - 227.74
+   * - demo_mirror_p
+     - pfet 1/0.35 um, 4 reference and 8 output fingers, in an n-well ring
+     - 113.05
    * - demo_tap_row
      - a 1:1 nfet mirror tied by a p-tap row below it
      - 56.888
@@ -140,7 +152,8 @@ nets of gates and diffusions come from the drawn metal, contacts and labels.
    * - test_cross_coupled_gates_sit_on_the_other_drain
      - each device's gate net is the other device's drain net
    * - test_mirror_ratio_of_unit_counts
-     - 2 gates drive the reference drain and 6 the output drain
+     - the gates on the output drain number N times those on the reference drain (6 to 2 and
+       8 to 4)
    * - test_tap_row_contacts_at_the_kit_pitch
      - licon at 0.34 um and mcon at 0.36 um along the whole strip
    * - test_ring_is_closed_contacted_and_labelled

@@ -16,10 +16,19 @@ NFET, PFET = "nfet_01v8_lvt", "pfet_01v8_lvt"
 
 # name of the demo, the nets of A's and B's gates, and the rail of its dummies
 PAIRS = {
-    "demo_interdigitated_pair":  ("inp", "inn", "VSS"),
-    "demo_common_centroid_pair": ("inp", "inn", "VSS"),
-    "demo_common_centroid_quad": ("inp", "inn", "VDD"),
-    "demo_cross_coupled_quad":   ("sap", "san", "VDD"),
+    "demo_interdigitated_pair":       ("inp", "inn", "VSS"),
+    "demo_interdigitated_pair_p":     ("inp", "inn", "VDD"),
+    "demo_common_centroid_pair":      ("inp", "inn", "VSS"),
+    "demo_common_centroid_pair_wide": ("inp", "inn", "VSS"),
+    "demo_common_centroid_quad":      ("inp", "inn", "VDD"),
+    "demo_cross_coupled_quad":        ("sap", "san", "VDD"),
+    "demo_cross_coupled_quad_n":      ("sap", "san", "VSS"),
+}
+
+# name of the mirror demo, its rail, and the gate counts on the reference and output drains
+MIRRORS = {
+    "demo_mirror":   ("VSS", {"ref": 2, "out": 6}),
+    "demo_mirror_p": ("VDD", {"ref": 4, "out": 8}),
 }
 DEMOS = primitives.demo_cells()
 
@@ -79,10 +88,10 @@ def test_pair_centroids_coincide(tmp_path, name):
     assert abs(ax - bx) <= GRID and abs(ay - by) <= GRID, (ax, ay, bx, by)
 
 
-@pytest.mark.parametrize("name", [*PAIRS, "demo_mirror"])
+@pytest.mark.parametrize("name", [*PAIRS, *MIRRORS])
 def test_dummies_end_every_row(tmp_path, name):
     layout, cell, nets = drawn(tmp_path, name)
-    rail = PAIRS.get(name, (None, None, "VSS"))[2]
+    rail = PAIRS[name][2] if name in PAIRS else MIRRORS[name][0]
     rows = defaultdict(list)
     for finger in fingers(layout, cell, nets):
         rows[finger["y"]].append(finger)
@@ -113,24 +122,29 @@ def test_pairs_have_equal_finger_counts(tmp_path, name):
     assert counts[0] == counts[1] > 0
 
 
-def test_cross_coupled_gates_sit_on_the_other_drain(tmp_path):
-    layout, cell, nets = drawn(tmp_path, "demo_cross_coupled_quad")
+@pytest.mark.parametrize("name, source", [("demo_cross_coupled_quad", "vlat"),
+                                          ("demo_cross_coupled_quad_n", "VSS")])
+def test_cross_coupled_gates_sit_on_the_other_drain(tmp_path, name, source):
+    layout, cell, nets = drawn(tmp_path, name)
+    rail = PAIRS[name][2]
     drains = defaultdict(set)
     for finger in fingers(layout, cell, nets):
         gate = single(finger["gate"])
-        if gate == "VDD":
+        if gate == rail:
             continue
-        drains[gate] |= {single(side) for side in finger["sides"]} - {"vlat"}
+        drains[gate] |= {single(side) for side in finger["sides"]} - {source}
     assert drains == {"sap": {"san"}, "san": {"sap"}}
 
 
-def test_mirror_ratio_of_unit_counts(tmp_path):
-    layout, cell, nets = drawn(tmp_path, "demo_mirror")
+@pytest.mark.parametrize("name", MIRRORS)
+def test_mirror_ratio_of_unit_counts(tmp_path, name):
+    layout, cell, nets = drawn(tmp_path, name)
+    rail, expected = MIRRORS[name]
     by_drain = defaultdict(int)
     for finger in fingers(layout, cell, nets):
         if finger["gate"] == {"ref"}:
-            by_drain[single(set.union(*finger["sides"]) - {"VSS"})] += 1
-    assert by_drain == {"ref": 2, "out": 6}
+            by_drain[single(set.union(*finger["sides"]) - {rail})] += 1
+    assert by_drain == expected
 
 
 @pytest.mark.parametrize("count, expected", [(1, ["AB", "BA"]), (2, ["ABBA", "BAAB"]),

@@ -587,6 +587,16 @@ def demo_cells(kit="sky130A"):
             layout, name, p, 0.42, 1, 4, ("san", "sap"), "vlat", kit=kit), "VDD"),
         "demo_mirror": demo(lambda layout, name: mirror(
             layout, name, n, 1, 0.5, 2, 3, "ref", "out", "VSS", kit=kit), "VSS"),
+        "demo_interdigitated_pair_p": demo(lambda layout, name: interdigitated_pair(
+            layout, name, p, 0.42, 0.35, 4, ("outp", "outn"), ("inp", "inn"), "tail", kit=kit),
+            "VDD"),
+        "demo_common_centroid_pair_wide": demo(lambda layout, name: common_centroid_pair(
+            layout, name, n, 4, 1, 8, ("outp", "outn"), ("inp", "inn"), "tail", kit=kit),
+            "VSS"),
+        "demo_cross_coupled_quad_n": demo(lambda layout, name: cross_coupled_quad(
+            layout, name, n, 2, 0.5, 8, ("san", "sap"), "VSS", kit=kit), "VSS"),
+        "demo_mirror_p": demo(lambda layout, name: mirror(
+            layout, name, p, 1, 0.35, 4, 2, "ref", "out", "VDD", kit=kit), "VDD"),
         "demo_tap_row": demo(unit_mirror(n, "VSS"), "VSS", tie="row"),
         "demo_ptap_ring": demo(unit_mirror(n, "VSS"), "VSS"),
         "demo_nwell_ring": demo(unit_mirror(p, "VDD"), "VDD"),

@@ -169,9 +169,10 @@ signoff/pending that holds the item open is named.
        Section 4, finds the 10 mV decision out of reach at tt_cold, ss_cold and sf_cold for
        every recorded attempt, with a time constant of 77 ns at tt_cold for its recommended
        sizing. The specification's limit of 50 ns stands.
-     - No decide bench yet. Sizing study, Sections 4 and 5 (hand model and core transient).
-       Pending ``phase_sampler:spec:decision_time``, ``phase_sampler:spec:decision_errors`` and
-       ``kauprim:study:recorded_attempts``.
+     - The decide bench misses the 10 mV decision at every corner on the extracted first
+       layout (results, Section 2). Sizing study, Sections 4 and 5 (hand model and core
+       transient). Pending ``phase_sampler:spec:decision_time``,
+       ``phase_sampler:spec:decision_errors`` and ``kauprim:study:recorded_attempts``.
    * - R2
      - high
      - In precharge MCLK sits at VGS = 0. At fs 85 C a short MCLK leaks more than a 1 um reset
@@ -191,8 +192,11 @@ signoff/pending that holds the item open is named.
      - Not met. MRL and MRR are 1 um wide and driven by clkg itself. There are no dummies on the
        opposite phase and no equaliser, so the fix rests on the small reset width alone, and the
        review of the first layout found that it does not hold on the extracted netlist (F3).
-     - Constant-sign runs at 10 mV, 200 mV and rail to rail in both signs need the decide bench.
-       Pending ``phase_sampler:spec:decision_errors``.
+     - The decide bench runs constant-sign runs at 10 mV, 200 mV and rail to rail in both signs
+       and counts 9 to 28 errors at every corner on the extracted first layout. On the
+       schematic at tt 27 C it counts none, but the offset bench finds the decision inverted near
+       plus and minus 300 mV (six turns over the two ramps instead of two). Pending
+       ``phase_sampler:spec:decision_errors``.
    * - R4
      - high
      - The NOR SR latch loads san and sap unequally according to the state it holds. At tt 27 C
@@ -200,8 +204,8 @@ signoff/pending that holds the item open is named.
      - Built. san and sap each drive an identical buffer of two inverters, and the buffers drive
        the SR latch. Both buffer outputs are low in precharge, so the SR latch holds.
      - Schematic transient with alternating +10 and -10 mV at tt 27 C
-       (tests/test_schematic.py::test_alternating_decisions[tt-27]). hysteresis_mv needs the
-       offset bench (``phase_sampler:spec:offset_sigma``).
+       (tests/test_schematic.py::test_alternating_decisions[tt-27]). The offset bench prints
+       hysteresis_mv, 0.59 mV on the schematic at tt 27 C.
    * - R5
      - high
      - With logic pMOS at L = 1 um one NOR2 stage at sf -40 C takes longer than the half period.
@@ -262,19 +266,23 @@ signoff/pending that holds the item open is named.
      - medium
      - A ramp of plus and minus 150 mV misses many trip points when sigma is near 100 mV, so the
        run ends with no figure. Slow ramps use most of the CI hour.
-     - Not built. The offset bench (kauprim architecture, Section 7, and rule 5.7) is not
-       written, and the run time of one sample is not measured.
-     - Pending ``phase_sampler:spec:offset_sigma`` and ``phase_sampler:spec:offset_spread``.
+     - Built. The offset bench steps the whole differential range in sixths in each direction,
+       then halves the bracket of the turn nearest zero down to 0.25 mV, with the sample's
+       mismatch kept across alterparam and reset. A sample without a trip, or whose two trips
+       lie more than a coarse step apart, prints the positive range end and counts in
+       unresolved (results, Section 1).
+     - tests/test_benches.py::test_offset_reads_a_series_source. Pending
+       ``phase_sampler:spec:offset_sigma`` and ``phase_sampler:spec:offset_spread``.
    * - R11
      - medium
      - signoff counts a fault only when it turns a passing item into a failing one. Faults aimed
        at rows that already fail in the clean design can never be caught.
-     - The two planted layout faults target lvs, which passes on the clean design. The
-       half-width input and shrunk clock device faults need project rows at the corners that
-       pass, and these wait for the decide bench.
-     - The faults check of the whole sign-off run reports q_shorted_to_qb and latch_drain_open
-       as caught by lvs. Pending ``kauprim:fault:half_width_input`` and
-       ``kauprim:fault:clock_device_shrunk``.
+     - The decide bench prints a missed decision as t_decide_ns = tclk_ns and an error, never
+       a void run. The half_width_input and clock_device_shrunk patches are written, but their
+       rows fail on the clean extracted layout, so signoff reports that they can catch nothing.
+     - The faults check reports q_shorted_to_qb, latch_drain_open and guard_ring_removed as
+       caught. Pending ``phase_sampler:faults:half_width_input``,
+       ``phase_sampler:faults:half_width_input_*`` and ``phase_sampler:faults:clock_device_shrunk``.
    * - R12
      - medium
      - A pending row of phase_sampler:* covers every item for good, so a met row that regresses
@@ -422,7 +430,8 @@ sets for a part not built yet is given in Section 5.
        extracted netlist (F5), and no pMOS pair is built.
      - ``pytest -s tests/test_schematic.py::test_decision_holds_through_input_reversal``, at
        tt 27 C in both signs (inp_high and inn_high), prints the figures of the status column.
-       The decide bench case (rule 5.1) is pending (``phase_sampler:spec:decision_errors``).
+       The decide bench runs four reversal cycles (rule 5.1), which the extracted first layout
+       fails with the rest (``phase_sampler:spec:decision_errors``).
    * - 2
      - high
      - CLK keeps running in standby, and the clock inverter alone exceeds the specification's
@@ -436,7 +445,8 @@ sets for a part not built yet is given in Section 5.
      - medium
      - A mismatch sample that never trips reports 0 mV of offset, as the mean of the range ends
        of +600 mV and -600 mV.
-     - Not built yet (rule 5.7).
+     - Built as rule 5.7 states. 29 of 40 samples at tt on the extracted first layout report
+       the +600 mV range end.
      - Pending ``phase_sampler:spec:offset_sigma`` and ``phase_sampler:spec:offset_spread``.
    * - 4
      - medium
@@ -454,11 +464,11 @@ sets for a part not built yet is given in Section 5.
        ``phase_sampler:spec:standby_leakage``.
 
 ------------------------------------------------------------------
-5. Rules for parts not built yet
+5. Rules from the cases
 ------------------------------------------------------------------
 
-The parts below are not built. When they are built they must follow these rules, which come from
-the cases of Section 4.
+The parts below follow these rules, which come from the cases of Section 4. The decide bench
+(5.1) and the offset bench (5.7) are built, and the other parts are not built yet.
 
 .. list-table::
    :header-rows: 1

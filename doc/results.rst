@@ -1,0 +1,111 @@
+=======
+Results
+=======
+
+------------------------------------------------------------------
+1. Benches
+------------------------------------------------------------------
+
+signoff runs four benches of benches/ on the extracted netlist of phase_sampler at the 11
+corners of the specification, and on 40 mismatch samples at tt for the offset rows. Each bench
+is a plain ngspice deck that takes vdd, tclk_ns and vcm_frac from signoff, drives CLK with 2 ns
+edges and loads Q and QB with 5 fF each. A wrong or late decision is a failing figure and never
+voids the run. The benches are listed below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 12 54 34
+
+   * - Bench
+     - Stimulus
+     - Figures
+   * - decide
+     - one preset cycle, six cycles alternating 10 mV, three cycles of each sign at 10 mV,
+       200 mV and rail to rail, and four rail-to-rail cycles whose inputs reverse a quarter
+       period after the rising CLK edge
+     - t_decide_ns, the worst time from CLK at VDD/2 to the correct buffer output and, where
+       it must change, the correct output at VDD/2, or tclk_ns when missed; errors, counting
+       missed cycles, wrong or non-complementary outputs at the falling edge, and any change
+       of Q or QB after a reversal before the next rising edge
+   * - offset
+     - each ramp steps the whole differential range in sixths after a rail-to-rail preset of
+       the opposite sign, then halves the bracket of the turn nearest zero down to 0.25 mV,
+       upward and then downward, with alterparam and reset between runs
+     - vos_mv, the mean of the two trip points, or the positive range end when a ramp has no
+       trip or the two trips lie more than a coarse step apart; hysteresis_mv; unresolved,
+       the ramps without a consistent trip; transitions, the turns seen in the coarse steps
+   * - kickback
+     - INP and INN each through 10 kOhm, six cycles alternating 10 mV, then six alternating
+       rail to rail, each input step masked for 10 ns
+     - v_peak_mv, the largest departure of either input from its source
+   * - power
+     - 20 cycles of alternating 10 mV after 2 settling cycles
+     - i_supply_ua, the mean current from VDD
+
+A missed decision is found by forcing each measured signal up 3 ns before the falling CLK edge,
+so its crossing always exists and a crossing after that time counts as missed. A buffer output
+that is still high at the rising edge, because the core did not reset, also counts as missed.
+
+------------------------------------------------------------------
+2. Figures of the first layout
+------------------------------------------------------------------
+
+The tables below come from one run of signoff run signoff/phase_sampler.toml, on the tree
+committed with the benches, with the figures taken from its values file by
+python -m kauprim.results. The layout is the first layout, with the nMOS input pair and the
+reset and wiring that the design review found failing (F1 to F3), so the decision and offset
+rows fail at every corner, as that review predicted. Only kickback meets its limit at every
+corner, and the supply current fails at fs_hot alone.
+
+.. include:: results_tables.rst
+
+The offset rows count 29 of the 40 samples at the +600 mV range end: 17 samples find no trip
+on either ramp, and 12 find one on a single ramp or two trips more than a coarse step apart.
+The other 11 samples trip between 479 and 587 mV from zero. On the schematic at tt 27 C
+without mismatch the same bench gives 0 mV with 0.59 mV of hysteresis and six turns over the
+two ramps, because the decision inverts near plus and minus 300 mV, while the decide bench
+gives 36.3 ns with no error (signoff sim --schematic at tt).
+
+------------------------------------------------------------------
+3. Second calculations
+------------------------------------------------------------------
+
+Each bench was compared once with a calculation of its own, in tests/test_benches.py, on the
+schematic or on a stand-in with a known answer at tt 27 C. The results are listed below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 50 18 18
+
+   * - Bench
+     - Second calculation
+     - Expected
+     - Bench
+   * - offset
+     - 10 mV in series with INP, then with INN, no mismatch, on the schematic
+     - -10 and +10 mV
+     - -10.06 and +10.06 mV
+   * - decide
+     - crossings of the buffer and output waveforms written by the same run, in numpy
+     - 36.35 ns, 0 errors
+     - 36.35 ns, 0 errors
+   * - power
+     - a stand-in charging 1 pF from VDD while CLK is high and emptying it while CLK is low
+     - C V f = 6.000 uA
+     - 6.000 uA
+   * - kickback
+     - a stand-in with 10 fF from CLK to INP and 10 fF to ground, R Cc dV/dt through the
+       2 ns edge
+     - 29.999 mV
+     - 29.999 mV
+
+------------------------------------------------------------------
+4. Faults
+------------------------------------------------------------------
+
+The half_width_input patch draws and netlists MINP at half the width of MINN, and is entered
+twice, against offset_sigma and against decision_errors. The clock_device_shrunk patch shrinks
+MCLK from 4/0.5 um to 0.84/0.75 um, the first size tried on the schematic whose ss_hot decision
+misses the half period (0.84/0.5 um still decides in 41.2 ns, against 38.2 ns for 4/0.5 um).
+All three rows already fail on the clean extracted layout, so signoff reports that these faults
+can catch nothing, and they stay pending until the rows pass.

@@ -53,8 +53,10 @@ The repository is laid out as follows.
 | kauprim/core_bench.py | transient bench of the schematic core, the model's second source |
 | kauprim/study.py | sizing attempts and the tables of the sizing study |
 | kauprim/width_study.py | input-pair width sweep of phase_sampler and strongarm_sampler |
+| kauprim/results.py | tables of the sign-off figures for the results page |
+| benches/ | ngspice decks of the decide, offset, kickback and power benches that signoff runs |
 | signoff/ | sign-off configuration, the specification's limits, the pending list and the guard rings each cell keeps |
-| doc/ | design review table, primitives, sizing study and width study |
+| doc/ | design review table, primitives, sizing study, width study and results |
 | tests/ | pytest files, with faults/ for the planted layout faults and cases/ for inputs written here |
 
 Build products go to build/ and are never committed. The limits file
@@ -63,15 +65,18 @@ with `rsync -rl --exclude pending ../shared/lock/ .`.
 
 ## 4. Generated files
 
-Three committed files come from the project's own generators, which are rerun whenever their
+Four committed files come from the project's own generators, which are rerun whenever their
 inputs change. Each file's first line names its generator. The tests regenerate the tt rows of
 two devices of the fixture and every model figure of the tables, and compare them with the
 committed files. The simulated columns of the sizing tables are compared with the model, not
 rerun. The width tables are rerun whole by tests/test_width_study.py and compared point by point.
-`make plots` draws doc/width_study.png from the width tables, and the PNG is not committed.
+`make plots` draws doc/width_study.png from the width tables, and the PNG is not committed. The
+results tables hold the figures of one sign-off run, which doc/results.rst names, and are not
+rerun by the tests, because the whole run is CI's last step.
 
 | File | Generator | Time of the last run |
 |---|---|---|
 | kauprim/data/device_parameters.csv | `python -m kauprim.characterise --jobs 4` | 306 s |
 | doc/sizing_tables.rst | `python -m kauprim.study --jobs 3` | 365 s |
 | doc/width_tables.rst | `python -m kauprim.width_study --jobs 4` | 86 s |
+| doc/results_tables.rst | `python -m kauprim.results`, from the values of the last `make signoff` | 1 s |

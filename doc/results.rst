@@ -50,9 +50,9 @@ that is still high at the rising edge, because the core did not reset, also coun
 2. Figures of the first layout
 ------------------------------------------------------------------
 
-The tables below come from one run of signoff run signoff/phase_sampler.toml, on the tree
-committed with the benches, with the figures taken from its values file by
-python -m kauprim.results. The layout is the first layout, with the nMOS input pair and the
+The tables below come from one run of signoff run signoff/phase_sampler.toml on the tree of
+commit 53fc033 (6.5 minutes on 8 cores, 19.6 minutes of processor time), with the figures
+taken from its values file by python -m kauprim.results. The layout is the first layout, with the nMOS input pair and the
 reset and wiring that the design review found failing (F1 to F3), so the decision and offset
 rows fail at every corner, as that review predicted. Only kickback meets its limit at every
 corner, and the supply current fails at fs_hot alone.

@@ -75,7 +75,7 @@ while k lt 29
   let flip = k * tclk + 0.75 * tclk + 2e-9
   if upward[k] gt 0
     meas tran buffer when v(fsp)=$&half rise=1 td=$&rise
-    meas tran reset find v(xdut.sap_buf) at=$&rise
+    meas tran cleared find v(xdut.sap_buf) at=$&rise
     meas tran before find v(q) at=$&rise
     meas tran output when v(fq)=$&half rise=1 td=$&rise
     meas tran good find v(q) at=$&fall
@@ -84,7 +84,7 @@ while k lt 29
     meas tran bad_high max v(qb) from=$&flip to=$&next
   else
     meas tran buffer when v(fsn)=$&half rise=1 td=$&rise
-    meas tran reset find v(xdut.san_buf) at=$&rise
+    meas tran cleared find v(xdut.san_buf) at=$&rise
     meas tran before find v(qb) at=$&rise
     meas tran output when v(fqb)=$&half rise=1 td=$&rise
     meas tran good find v(qb) at=$&fall
@@ -95,7 +95,7 @@ while k lt 29
 
   * a decision needs the buffer, low at the edge, and, when it must change, the output
   * before the forced step
-  let decided = (reset lt half) * (buffer lt late) * ((before gt half) + (output lt late) gt 0)
+  let decided = (cleared lt half) * (buffer lt late) * ((before gt half) + (output lt late) gt 0)
   let taken = buffer
   if before lt half
     let taken = output

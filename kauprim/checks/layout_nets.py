@@ -46,7 +46,6 @@ class Nets:
     """
 
     def __init__(self, layout, cell):
-        self.layout = layout
         extractor = db.LayoutToNetlist(db.RecursiveShapeIterator(layout, cell, []))
         self.layers = {}
         for name in ("tap", "poly", "licon", "li", "mcon", "met1", "via1", "met2", "via2",

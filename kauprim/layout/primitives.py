@@ -341,11 +341,7 @@ def compose(layout, name, dimensions, rows, devices, record):
 
 def order(nets):
     """Nets in order of first appearance, each once."""
-    seen = []
-    for net in nets:
-        if net not in seen:
-            seen.append(net)
-    return seen
+    return list(dict.fromkeys(nets))
 
 
 def snap(value):
@@ -612,7 +608,6 @@ def write_demos(gds_folder, netlist_folder, kit="sky130A"):
         layout = db.Layout()
         layout.dbu = DBU
         cell, record = build(layout, name)
-        record.setdefault("cell", name)
         layout.write(str(gds_folder / f"{name}.gds"))
         (gds_folder / f"{name}.json").write_text(json.dumps(record, indent=1) + "\n")
         (netlist_folder / f"{name}.spice").write_text(netlist(record))

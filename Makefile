@@ -23,9 +23,14 @@ SETUP := build/setup.stamp
 
 setup: $(SETUP)
 
+# Only the dependencies are installed, never the project itself, so that every
+# checkout on a machine imports its own tree from the folder it runs in.
 $(SETUP): pyproject.toml
 	mkdir -p build
-	$(PYTHON) -m pip install --quiet --disable-pip-version-check -e ".[test]"
+	$(PYTHON) -c 'import tomllib; project = tomllib.load(open("pyproject.toml", "rb"))["project"]; \
+	    print(*project["dependencies"], *project["optional-dependencies"]["test"], sep="\n")' \
+	    > build/requirements.txt
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r build/requirements.txt
 	touch $@
 
 # ------------------------------------------------------------------

@@ -1,4 +1,7 @@
 * kickback: largest departure of INP or INN from its source through 10 kOhm
+* ------------------------------------------------------------------
+* kickback.sp   disturbance of the inputs through 10 kOhm
+* ------------------------------------------------------------------
 
 .param vcm   = {vcm_frac * vdd}
 .param tclk  = {tclk_ns * 1e-9}

@@ -1,4 +1,7 @@
 * offset: trip points of a differential ramp, upward and downward, coarse then fine
+* ------------------------------------------------------------------
+* offset.sp   input-referred offset and hysteresis
+* ------------------------------------------------------------------
 
 .param vcm   = {vcm_frac * vdd}
 .param tclk  = {tclk_ns * 1e-9}
@@ -32,6 +35,7 @@ set coarse = 6
 set fine = 0.25e-3
 set unresolved = 0
 set transitions = 0
+set trips = 0
 run
 let value = v(vdd)[0] / 2
 set half = "$&value"
@@ -87,6 +91,8 @@ foreach direction 1 -1
   end
 
   if $hit gt 0
+    let value = $trips + 1
+    set trips = "$&value"
     let gap = abs($far - $near)
     while gap gt $fine
       let value = ($near + $far) / 2
@@ -133,12 +139,15 @@ else
   let vos_mv = ($trip_up + $trip_down) / 2 * 1e3
   let hysteresis_mv = ($trip_up - $trip_down) * 1e3
 end
+* every turn beyond the trip of each ramp is a band of inverted decisions
 let unresolved = $unresolved
 let transitions = $transitions
+let extra_turns = $transitions - $trips
 echo "vos_mv = $&vos_mv"
 echo "hysteresis_mv = $&hysteresis_mv"
 echo "unresolved = $&unresolved"
 echo "transitions = $&transitions"
+echo "extra_turns = $&extra_turns"
 .endc
 
 .end

@@ -517,3 +517,128 @@ The parts below follow these rules, which come from the cases of Section 4. The 
      - standby bench
      - A standby case is run with CLK stopped high before EN falls.
      - 5
+
+------------------------------------------------------------------
+6. Findings of the review of the benches and the sizing study
+------------------------------------------------------------------
+
+The benches, the sizing study and the own checks were run and tried with planted changes after
+they landed, as recorded in Design review of the phase sampler plan, section Review of the
+benches and the sizing study. Its findings B1 to B4, C1, C2 and S1 to S4 are given below. The
+failing cases and their figures are that review's. The figures of the state column come from ``signoff sim`` on the schematic at all
+11 corners and on the extracted first layout at tt, with the benches of this change.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 27 30 30
+
+   * - Id
+     - Severity
+     - Failing case
+     - State in this design
+     - Test, run or pending row
+   * - B1
+     - high
+     - decide treats an output crossing after tclk - 3.1 ns (46.9 ns) as missed, so correct
+       decisions at 47.6 to 49.6 ns with 22 to 26 fF more on Q and QB read 100 ns with 8
+       errors, and correct decisions at 47.1 ns at tt_cold are errors.
+     - Fixed in the decide bench. A decision counts until CLK falls through VDD/2, and the
+       forced step that makes every crossing exist now comes 0.2 ns after that edge.
+     - tests/test_benches.py::test_decision_just_before_the_falling_edge_counts (22 fF more,
+       47.55 ns and no error) and ::test_decision_past_the_falling_edge_is_missed (28 fF more,
+       100 ns with errors) on the schematic, and
+       ::test_stand_in_decisions_within_half_a_period and
+       ::test_stand_in_decision_past_the_falling_edge on a stand-in deciding 47.6, 49.5 and
+       50.5 ns after the rising edge.
+   * - B2
+     - high
+     - decide's reversal window opens at a fixed 0.75 tclk + 2 ns, so a correct rail-to-rail
+       decision at 46.3 ns at tt_cold counts as an error.
+     - Fixed in the decide bench. The window opens at the later of 2 ns after the reversal and
+       0.2 ns after the cycle's own correct crossing. The reversal cycles 25 to 28 now pass at
+       tt_cold on the schematic.
+     - tests/test_benches.py::test_stand_in_decision_after_the_reversal_holds (a decision
+       30 ns after the rising edge, 5 ns after the reversal) and
+       ::test_stand_in_following_the_reversal_is_wrong (an output that follows the reversal
+       counts four errors).
+   * - B3
+     - high
+     - power never checks that the outputs toggle. Q is stuck at four cold corners on the
+       schematic and at tt on the extracted layout while the row is met, and the stuck figure is
+       half the toggling one at tt_cold.
+     - Fixed in the power bench. It prints missing_toggles, the cycles of the window in which
+       Q and QB were not complementary or did not both change, and prints i_supply_ua only when
+       that count is zero. The schematic gives no supply figure at tt_cold, ss_cold, sf_cold
+       and fs_cold, and the extracted first layout none at tt, each with 20 missing toggles.
+     - tests/test_benches.py::test_supply_current_needs_every_toggle (a stuck stand-in, and
+       one that misses only the last toggle of the window). Pending
+       ``phase_sampler:spec:supply_current``.
+   * - B4
+     - high
+     - The schematic inverts decisions for 0.25 to 0.40 V at tt, and decide (10 mV, 200 mV, rail
+       to rail) passes it.
+     - Fixed in the benches, not in the design. decide steps 10, 20, 50, 100, 150, 200, 250,
+       300, 400 and 500 mV and rail to rail in both signs, each after a decision of the other
+       sign, and counts 6 errors on the schematic at tt (250, 300 and 400 mV). offset prints
+       extra_turns, the turns beyond the trip of each ramp, which the project row
+       offset_extra_turns holds at zero. The schematic without mismatch gives 4 at tt.
+     - tests/test_benches.py::test_schematic_decides_every_amplitude, a listed miss, and
+       ::test_offset_counts_turns_beyond_the_trip on stand-ins with inverted bands. Pending
+       ``phase_sampler:spec:decision_errors`` and ``phase_sampler:spec:offset_extra_turns``.
+   * - C1
+     - medium
+     - The guard-ring check's command line is never run on a failing ring, contacts are tested
+       on one side with both cuts together, and the split-net, port, unlabelled-ring and
+       gate-count checks have no case.
+     - Fixed. A ring list that gives gates = true is now refused, because it was read as one
+       gate. The other parts of the check were correct and are now tested.
+     - tests/test_guard_ring.py::test_command_line_fails_a_broken_ring,
+       ::test_side_without_one_cut_fails (each side with licon or mcon removed alone),
+       ::test_unlabelled_ring_fails, ::test_supply_in_two_pieces_fails,
+       ::test_ring_net_not_a_port_fails, ::test_listed_gate_count_must_match and
+       ::test_garbled_ring_list_fails.
+   * - C2
+     - medium
+     - results.py takes a repeated row, a short row and a row with an extra field.
+       width_study.read_points takes a sign of +7, a width of 0 or nan and a repeated row, and
+       the committed width-model table is never compared.
+     - Fixed. Each is refused with a message naming the line, a figure given twice at one
+       corner is refused, and a place that is not a corner with conditions stays a statistic.
+       The width points are checked on reading and in the trend, and the model table is
+       compared with the model on every test run (the ratio column within 0.5 %, because the
+       table holds the sweep's rounded times).
+     - tests/test_results.py::test_refused_row_fails and
+       ::test_statistic_at_a_corner_stays_a_statistic,
+       tests/test_width_study.py::test_garbled_point_in_table_fails,
+       ::test_garbled_trend_input_fails and ::test_committed_model_table_is_current, and
+       tests/test_spice.py::test_killed_ngspice_fails and ::test_negative_figure_is_returned.
+   * - S1
+     - high
+     - The recommended sizing decides within 50 ns without error at 4 of 11 corners, fails
+       offset_spread at tt (-36.89 mV), draws 2.23 uA at fs_hot and kicks back 31.6 mV at
+       ff_hot.
+     - Not built. The block keeps the first-cut nMOS input pair. Kickback is held by sign-off
+       at every corner, so a core that kicks back more than 20 mV cannot be laid out.
+     - Pending ``kauprim:study:recorded_attempts``. The kickback row gates every corner.
+   * - S2
+     - high
+     - A rail-to-rail reversal while CLK is high flips Q wherever a strong input pair sits in
+       parallel with the latch.
+     - Not fixed. The first-cut schematic flips Q in the four reversal cycles at ff_hot, sf_hot
+       and fs_hot, and nowhere else.
+     - Pending ``phase_sampler:spec:decision_errors``.
+   * - S3
+     - medium
+     - At fs_cold the 1/0.15 um reset nMOS leave sap near 0.45 V at the end of precharge, and
+       the 2/0.15 um clock inverter takes 18.7 ns to bring clkg below 0.3 V.
+     - Not fixed. The reset and clock-path nMOS are still at L = 0.15 um, and the schematic
+       misses 49 of 50 decisions at fs_cold.
+     - Pending ``phase_sampler:spec:decision_time`` and ``phase_sampler:spec:decision_errors``.
+       No test checks the fall of clkg on its own.
+   * - S4
+     - medium
+     - Running make in a second clone re-points the machine's installed kauprim to that clone
+       through an editable install.
+     - Fixed. make installs the dependencies of pyproject.toml only, and every command runs
+       from the checkout's own folder, so it imports its own tree.
+     - tests/test_make.py.

@@ -21,30 +21,39 @@ voids the run. The benches are listed below.
      - Figures
    * - decide
      - one preset cycle, six cycles alternating 10 mV, three cycles of each sign at 10 mV,
-       200 mV and rail to rail, and four rail-to-rail cycles whose inputs reverse a quarter
-       period after the rising CLK edge
+       200 mV and rail to rail, four rail-to-rail cycles whose inputs reverse a quarter
+       period after the rising CLK edge, and 22 cycles stepping 10, 20, 50, 100, 150, 200,
+       250, 300, 400 and 500 mV and rail to rail, each sign after a decision of the other
      - t_decide_ns, the worst time from CLK at VDD/2 to the correct buffer output and, where
        it must change, the correct output at VDD/2, or tclk_ns when missed; errors, counting
        missed cycles, wrong or non-complementary outputs at the falling edge, and any change
-       of Q or QB after a reversal before the next rising edge
+       of Q or QB after a reversal, from the later of the reversal and the cycle's own
+       decision to the next rising edge
    * - offset
      - each ramp steps the whole differential range in sixths after a rail-to-rail preset of
        the opposite sign, then halves the bracket of the turn nearest zero down to 0.25 mV,
        upward and then downward, with alterparam and reset between runs
      - vos_mv, the mean of the two trip points, or the positive range end when a ramp has no
        trip or the two trips lie more than a coarse step apart; hysteresis_mv; unresolved,
-       the ramps without a consistent trip; transitions, the turns seen in the coarse steps
+       the ramps without a consistent trip; transitions, the turns seen in the coarse steps;
+       extra_turns, the turns beyond the trip of each ramp
    * - kickback
      - INP and INN each through 10 kOhm, six cycles alternating 10 mV, then six alternating
        rail to rail, each input step masked for 10 ns
      - v_peak_mv, the largest departure of either input from its source
    * - power
      - 20 cycles of alternating 10 mV after 2 settling cycles
-     - i_supply_ua, the mean current from VDD
+     - missing_toggles, the cycles whose Q and QB at the falling edge are not complementary
+       or did not both change; i_supply_ua, the mean current from VDD, printed only when no
+       toggle is missing, and otherwise printed as i_untoggled_ua
 
-A missed decision is found by forcing each measured signal up 3 ns before the falling CLK edge,
-so its crossing always exists and a crossing after that time counts as missed. A buffer output
-that is still high at the rising edge, because the core did not reset, also counts as missed.
+A decision counts until CLK falls through VDD/2. Each measured signal is forced up 0.2 ns after
+that edge, so its crossing always exists and a crossing after the edge counts as missed. A
+buffer output that is still high at the rising edge, because the core did not reset, also
+counts as missed. A stuck output draws about half the current of a toggling one, so the power
+bench gives no supply figure for it, and the supply row fails at that corner. The project row
+offset_extra_turns holds extra_turns at zero on every mismatch sample, because the trip nearest
+zero hides a band of inverted decisions at large inputs.
 
 ------------------------------------------------------------------
 2. Figures of the first layout
@@ -71,7 +80,8 @@ gives 36.3 ns with no error (signoff sim --schematic at tt).
 ------------------------------------------------------------------
 
 Each bench was compared once with a calculation of its own, in tests/test_benches.py, on the
-schematic or on a stand-in with a known answer at tt 27 C. The results are listed below.
+schematic or on a stand-in with a known answer at tt 27 C. The results below were printed by
+``pytest -s tests/test_benches.py`` on the benches of this change.
 
 .. list-table::
    :header-rows: 1
@@ -86,13 +96,34 @@ schematic or on a stand-in with a known answer at tt 27 C. The results are liste
      - -10 and +10 mV
      - -10.06 and +10.06 mV
    * - decide
-     - crossings of the buffer and output waveforms written by the same run, in numpy
-     - 36.35 ns, 0 errors
-     - 36.35 ns, 0 errors
+     - crossings of the buffer and output waveforms written by the same run, in numpy, cycle
+       by cycle
+     - the time and verdict of each of the 50 cycles
+     - the 44 decided cycles within 0.1 ns, 6 errors in the same cycles
+   * - decide
+     - 22 fF more on Q and QB, first 28 cycles, on the schematic
+     - 47.6 ns, 0 errors (review B1)
+     - 47.55 ns, 0 errors
+   * - decide
+     - a stand-in whose outputs take the input's sign at the rising edge and switch 47.6,
+       49.5 or 50.5 ns after it, or 30 ns after it with the inputs reversed at 25 ns
+     - the set time, or tclk_ns and one error in every late cycle, and 0 errors after the
+       reversal
+     - the set time within 0.1 ns, 100 ns with 25 errors for each sign when late, 0 errors
    * - power
-     - a stand-in charging 1 pF from VDD while CLK is high and emptying it while CLK is low
-     - C V f = 6.000 uA
-     - 6.000 uA
+     - a stand-in charging 1 pF from VDD while CLK is high and emptying it while CLK is low,
+       with outputs that follow the input's sign
+     - C V f = 6.000 uA, 0 missing toggles
+     - 6.000 uA, 0 missing toggles
+   * - power
+     - the same stand-in with its outputs stuck, and with the last cycle of the window held
+     - no supply figure, 20 and 1 missing toggles
+     - no supply figure, 20 and 1 missing toggles
+   * - offset
+     - a static stand-in with a 3 mV offset and no inverted band, or one at 250 to 350 mV,
+       at -350 to -250 mV, or at both 250 to 400 mV and -400 to -250 mV
+     - -3 mV, and 0, 2, 2 and 4 extra turns
+     - -3.03 mV, and 0, 2, 2 and 4 extra turns
    * - kickback
      - a stand-in with 10 fF from CLK to INP and 10 fF to ground, R Cc dV/dt through the
        2 ns edge

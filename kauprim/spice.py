@@ -6,6 +6,7 @@ import math
 import os
 import re
 import shutil
+import signal
 import subprocess
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
@@ -96,6 +97,17 @@ def error_lines(text):
 # Run
 # ------------------------------------------------------------------
 
+def ending(code):
+    """How a process with this exit status ended, a negative status being a signal."""
+    if code >= 0:
+        return f"exited with {code}"
+    try:
+        name = signal.Signals(-code).name
+    except ValueError:
+        name = "unknown"
+    return f"was killed by signal {-code} ({name})"
+
+
 def run(deck, folder, timeout, figures=(), name="deck", ngspice="ngspice"):
     """Run one deck with ngspice -b in its own new folder and return its figures.
 
@@ -129,7 +141,7 @@ def run(deck, folder, timeout, figures=(), name="deck", ngspice="ngspice"):
     errors = error_lines(result.stdout + "\n" + result.stderr)
     if result.returncode != 0:
         detail = "; ".join(errors[:3]) or f"see {name}.err"
-        raise SpiceError(f"ngspice exited with {result.returncode} on {deck_file}: {detail}")
+        raise SpiceError(f"ngspice {ending(result.returncode)} on {deck_file}: {detail}")
     if errors:
         raise SpiceError(f"ngspice reported an error on {deck_file}: {'; '.join(errors[:3])}")
 

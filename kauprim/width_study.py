@@ -87,6 +87,25 @@ class Point:
     sign:        int
 
 
+def check_point(point):
+    """Refuse a point that run_point cannot give."""
+    if point.design not in DESIGNS:
+        raise StudyError(f"design must be one of {', '.join(DESIGNS)}, not {point.design!r}")
+    for name in ("width", "dv"):
+        value = getattr(point, name)
+        if not (value > 0 and math.isfinite(value)):
+            raise StudyError(f"{name} must be a positive number, not {value!r}")
+    if point.sign not in (-1, 0, 1):
+        raise StudyError(f"sign must be +1, 0 or -1, not {point.sign!r}")
+    for name in ("t_latch_ns", "t_decide_ns"):
+        time = getattr(point, name)
+        if time is not None and not (time > 0 and math.isfinite(time)):
+            raise StudyError(f"{name} must be positive and finite or None, not {time!r}")
+    if point.t_decide_ns is not None and point.sign != 1:
+        raise StudyError(f"a decision time needs sign +1, not {point.sign:+g}, at "
+                         f"{point.design} {point.width:g} um {point.dv * 1e3:g} mV")
+
+
 # ------------------------------------------------------------------
 # Netlist
 # ------------------------------------------------------------------
@@ -250,7 +269,9 @@ class Trend:
     """Width of the shortest decision, the shortest and widest times, and the shape.
 
     A point that does not decide, or decides wrongly, counts as longer than any
-    decision, so it can never be the minimum and always counts as a rise.
+    decision, so it can never be the minimum and always counts as a rise. Of equal
+    shortest times the narrowest width is taken, because it decides as fast with less
+    area and input capacitance. Equal neighbours count as falling.
     """
     best_width: float
     best_ns:    float
@@ -272,10 +293,7 @@ def trend(points):
     if len(set(widths)) != len(widths):
         raise StudyError(f"every width must appear once, not {widths}")
     for point in points:
-        time = point.t_decide_ns
-        if time is not None and not (time > 0 and math.isfinite(time)):
-            raise StudyError(f"a decision time must be positive and finite or None, "
-                             f"not {time!r}")
+        check_point(point)
 
     values = [math.inf if point.t_decide_ns is None or point.sign != 1 else point.t_decide_ns
               for point in points]
@@ -370,7 +388,7 @@ def read_points(path=TABLES):
     except ValueError as error:
         raise StudyError(f"{path}: {error}") from None
 
-    points = []
+    points, seen = [], set()
     for row in rows:
         if len(row) != 6 or row[0] not in DESIGNS:
             raise StudyError(f"{path}: garbled sweep row {row}")
@@ -378,9 +396,17 @@ def read_points(path=TABLES):
             width, dv, sign = float(row[1]), float(row[2]) / 1e3, int(row[5])
         except ValueError:
             raise StudyError(f"{path}: garbled sweep row {row}") from None
-        points.append(Point(design=row[0], width=width, dv=dv,
-                            t_latch_ns=_time(row[3], "width-sweep"),
-                            t_decide_ns=_time(row[4], "width-sweep"), sign=sign))
+        point = Point(design=row[0], width=width, dv=dv,
+                      t_latch_ns=_time(row[3], "width-sweep"),
+                      t_decide_ns=_time(row[4], "width-sweep"), sign=sign)
+        try:
+            check_point(point)
+        except StudyError as error:
+            raise StudyError(f"{path}: sweep row {row}: {error}") from None
+        if (point.design, point.width, point.dv) in seen:
+            raise StudyError(f"{path}: sweep row {row} is given twice")
+        seen.add((point.design, point.width, point.dv))
+        points.append(point)
     if not points:
         raise StudyError(f"{path}: the sweep table is empty")
     return points

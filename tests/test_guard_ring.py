@@ -8,7 +8,7 @@ import pytest
 from kauprim.checks import guard_ring
 from kauprim.checks.layout_nets import CheckError
 from kauprim.layout import primitives
-from kauprim.layout.tech import LABELS, LAYERS, TAP_WIDTH
+from kauprim.layout.tech import LABELS, LAYERS, TAP_WIDTH, label
 
 from conftest import ROOT
 
@@ -34,6 +34,23 @@ def run(tmp_path, name="demo_ptap_ring", change=None, netlist=None, rings=RINGS)
     return guard_ring.check(gds, netlist or CASES / f"{name}.spice", rings, name)
 
 
+def run_main(tmp_path, capsys, name="demo_ptap_ring", change=None):
+    """Exit status and printed lines of the command line on a demo cell."""
+    gds = write(tmp_path, name, change)
+    code = guard_ring.main(["--gds", str(gds), "--netlist", str(CASES / f"{name}.spice"),
+                            "--rings", str(RINGS), "--cell", name])
+    return code, capsys.readouterr().out.splitlines()
+
+
+def edit(tmp_path, source, old, new):
+    """A copy of a case file in tmp_path with one piece of text replaced."""
+    text = source.read_text()
+    assert old in text
+    copy = tmp_path / source.name
+    copy.write_text(text.replace(old, new))
+    return copy
+
+
 def erase(layout, cell, layer_name, window):
     index = layout.layer(*LAYERS[layer_name])
     kept = db.Region(cell.shapes(index)) - db.Region(window)
@@ -55,20 +72,35 @@ gates = 6
 """
 
 
-def left_side(centre_line):
-    left, bottom, _, top = centre_line
+SIDES = ("bottom", "top", "left", "right")
+CUTS  = ("licon", "mcon")
+
+
+def side_strip(centre_line, side):
+    """One side of the ring between its inner corners, as side_counts sees it."""
+    left, bottom, right, top = centre_line
     half = TAP_WIDTH // 2
-    return db.Box(left - half, bottom + half, left + half, top - half)
+    return {
+        "bottom": db.Box(left + half, bottom - half, right - half, bottom + half),
+        "top":    db.Box(left + half, top - half,    right - half, top + half),
+        "left":   db.Box(left - half, bottom + half, left + half,  top - half),
+        "right":  db.Box(right - half, bottom + half, right + half, top - half),
+    }[side]
 
 
-def strip_left_side(layout, cell, centre_line):
-    for name in guard_ring.CUTS:
-        erase(layout, cell, name, left_side(centre_line))
+def strip_contacts(side, cuts=CUTS):
+    def change(layout, cell, centre_line):
+        for name in cuts:
+            erase(layout, cell, name, side_strip(centre_line, side))
+    return change
+
+
+strip_left_side = strip_contacts("left")
 
 
 def keep_one_left_contact(layout, cell, centre_line):
-    window = left_side(centre_line)
-    for name in guard_ring.CUTS:
+    window = side_strip(centre_line, "left")
+    for name in CUTS:
         index = layout.layer(*LAYERS[name])
         cuts = sorted((db.Region(cell.shapes(index)) & db.Region(window)).each(),
                       key=lambda polygon: polygon.bbox().bottom)
@@ -102,6 +134,20 @@ def relabel_ring(layout, cell, centre_line):
                 shape.text = db.Text("out", shape.text.trans)
 
 
+def add_stray_supply(layout, cell, centre_line):
+    _, bottom, right, _ = centre_line
+    x, y = right + 4 * TAP_WIDTH, bottom
+    cell.shapes(layout.layer(*LAYERS["met1"])).insert(db.Box(x - 500, y - 500, x + 500, y + 500))
+    label(cell, "met1", "VSS", x, y)
+
+
+def remove_texts(layout, cell, centre_line):
+    for index in layout.layer_indexes():
+        texts = [shape for shape in cell.shapes(index).each() if shape.is_text()]
+        for shape in texts:
+            cell.shapes(index).erase(shape)
+
+
 # ------------------------------------------------------------------
 # Clean cells
 # ------------------------------------------------------------------
@@ -120,6 +166,13 @@ def test_clean_demo_passes(tmp_path, name):
 def test_side_without_contacts_fails(tmp_path):
     failures, _ = run(tmp_path, change=strip_left_side)
     assert failures == ["ring mirror_n: no contacts on the left side(s)"]
+
+
+@pytest.mark.parametrize("cut", CUTS)
+@pytest.mark.parametrize("side", SIDES)
+def test_side_without_one_cut_fails(tmp_path, side, cut):
+    failures, _ = run(tmp_path, change=strip_contacts(side, [cut]))
+    assert failures == [f"ring mirror_n: no contacts on the {side} side(s)"]
 
 
 def test_one_contact_on_a_side_passes(tmp_path):
@@ -172,6 +225,31 @@ def test_ring_listed_on_another_net_fails(tmp_path):
     rings.write_text(RINGS.read_text().replace('net   = "VSS"', 'net   = "out"'))
     failures, _ = run(tmp_path, rings=rings)
     assert any("tied to the net labelled VSS, not out" in line for line in failures), failures
+
+
+def test_unlabelled_ring_fails(tmp_path):
+    failures, _ = run(tmp_path, change=remove_texts)
+    assert failures == ["ring mirror_n: tied to the net labelled nothing, not VSS"]
+
+
+def test_supply_in_two_pieces_fails(tmp_path):
+    failures, _ = run(tmp_path, change=add_stray_supply)
+    assert failures == ["ring mirror_n: net VSS is drawn in 2 separate pieces"]
+
+
+def test_ring_net_not_a_port_fails(tmp_path):
+    netlist = edit(tmp_path, CASES / "demo_ptap_ring.spice", ".subckt demo_ptap_ring VSS out ref",
+                   ".subckt demo_ptap_ring out ref")
+    failures, _ = run(tmp_path, netlist=netlist)
+    assert failures == ["ring mirror_n: VSS is not a port of the extracted demo_ptap_ring"]
+
+
+@pytest.mark.parametrize("count", [5, 7])
+def test_listed_gate_count_must_match(tmp_path, count):
+    rings = edit(tmp_path, RINGS, "gates = 6", f"gates = {count}")
+    failures, _ = run(tmp_path, rings=rings)
+    assert failures == [f"ring mirror_n: no closed ptap ring around {count} gates, so it is "
+                        f"missing or open"]
 
 
 def test_bulk_on_another_net_fails(tmp_path):
@@ -227,10 +305,17 @@ def test_garbled_netlist_fails(tmp_path, change, message):
      "kind 'ntub'"),
     ("[[ring]]\ncell = 'demo_ptap_ring'\nname = 'x'\nkind = 'ptap'\nnet = 'VSS'\ngates = 0\n",
      "positive whole number"),
+    ("[[ring]]\ncell = 'demo_ptap_ring'\nname = 'x'\nkind = 'ptap'\nnet = 'VSS'\ngates = true\n",
+     "positive whole number"),
+    ("[[ring]]\ncell = 'demo_ptap_ring'\nname = 'x'\nkind = 'ptap'\nnet = 'VSS'\ngates = 6.5\n",
+     "positive whole number"),
+    ("[[ring]]\ncell = 'demo_ptap_ring'\nname = 'x'\nkind = 'ptap'\nnet = 'VSS'\ngates = '6'\n",
+     "positive whole number"),
     ("[[ring]\ncell = 'demo_ptap_ring'\n", "cannot be read"),
     ("[[ring]]\ncell = 'other'\nname = 'x'\nkind = 'ptap'\nnet = 'VSS'\ngates = 6\n",
      "lists no ring for cell demo_ptap_ring"),
-], ids=["missing_key", "kind", "gates", "toml", "other_cell"])
+], ids=["missing_key", "kind", "gates", "gates_bool", "gates_fraction", "gates_text", "toml",
+        "other_cell"])
 def test_garbled_ring_list_fails(tmp_path, text, message):
     rings = tmp_path / "rings.toml"
     rings.write_text(text)
@@ -252,6 +337,13 @@ def test_command_line_fails_when_it_cannot_run(tmp_path, capsys):
     output = capsys.readouterr().out
     assert code == 1
     assert "cannot run" in output and output.strip().endswith("GUARD RING FAIL demo_ptap_ring")
+
+
+def test_command_line_fails_a_broken_ring(tmp_path, capsys):
+    code, lines = run_main(tmp_path, capsys, change=strip_left_side)
+    assert code == 1
+    assert "guard_ring: fail ring mirror_n: no contacts on the left side(s)" in lines
+    assert lines[-1] == "GUARD RING FAIL demo_ptap_ring"
 
 
 def test_command_line_passes_a_clean_cell(tmp_path, capsys):

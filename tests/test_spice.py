@@ -96,6 +96,26 @@ Stack = 0 bytes.
     assert rejected == {}
 
 
+@pytest.mark.parametrize("line, value", [
+    ("vos_mv = -3.5",           -3.5),
+    ("vos_mv = -3.5e-03",       -3.5e-3),
+    ("vos_mv = -0.25",          -0.25),
+    ("vos_mv =  -1.000000e+00", -1.0),
+    ("vos_mv = +3.5",           3.5),
+], ids=["plain", "exponent", "fraction", "ngspice_form", "plus"])
+def test_parse_reads_signed_figure(line, value):
+    numbers, rejected = spice.parse_figures("\n".join(["t_half = 6.93e-10", line]))
+    assert numbers == {"t_half": 6.93e-10, "vos_mv": value}
+    assert rejected == {}
+
+
+def test_negative_figure_is_returned(tmp_path):
+    ngspice = stand_in(tmp_path, ["t_half = 6.93e-10", "vos_mv = -3.5"])
+    figures = spice.run(RC_DECK, tmp_path / "run", timeout=60, figures=("vos_mv",),
+                        ngspice=ngspice)
+    assert figures["vos_mv"] == -3.5
+
+
 @pytest.mark.parametrize("lines, reason", REJECTED)
 def test_parse_rejects_figure(lines, reason):
     numbers, rejected = spice.parse_figures("\n".join(["t_half = 6.93e-10", *lines]))
@@ -163,6 +183,28 @@ def test_nonzero_exit_fails(tmp_path):
     ngspice = stand_in(tmp_path, ["t_half = 6.93e-10"], code=3)
     with pytest.raises(SpiceError, match="exited with 3 .*see deck.err"):
         spice.run(RC_DECK, tmp_path / "run", timeout=60, ngspice=ngspice)
+
+
+@pytest.mark.parametrize("signal_name, number", [("KILL", 9), ("TERM", 15)])
+def test_killed_ngspice_fails(tmp_path, signal_name, number):
+    # the figures are printed first, so only the exit status shows the run was cut short
+    script = tmp_path / "ngspice-killed"
+    script.write_text(f"#!/bin/sh\necho 't_half = 6.93e-10'\nkill -{signal_name} $$\n")
+    script.chmod(0o755)
+    with pytest.raises(SpiceError, match=f"killed by signal {number} \\(SIG{signal_name}\\)"):
+        spice.run(RC_DECK, tmp_path / "run", timeout=60, figures=("t_half",),
+                  ngspice=str(script))
+
+
+@pytest.mark.parametrize("code, words", [
+    (0,    "exited with 0"),
+    (1,    "exited with 1"),
+    (-1,   "was killed by signal 1 (SIGHUP)"),
+    (-9,   "was killed by signal 9 (SIGKILL)"),
+    (-250, "was killed by signal 250 (unknown)"),
+], ids=["zero", "one", "hangup", "kill", "unknown"])
+def test_exit_status_is_worded(code, words):
+    assert spice.ending(code) == words
 
 
 def test_timeout_fails(tmp_path):

@@ -8,6 +8,7 @@ import pytest
 
 from kauprim import core_bench, width_study
 from kauprim.sizing import Sizing
+from kauprim.study import read_table
 from kauprim.width_study import DESIGNS, Point, StudyError
 
 from conftest import ROOT, make
@@ -18,6 +19,9 @@ NETLIST = ROOT / "build" / "netlist"
 TABLE_TOLERANCE = 0.01
 
 MODEL_FACTOR = 2
+
+# Ratios that a model table regenerated from the rounded sweep column may differ by
+RATIO_TOLERANCE = 0.005
 
 # ------------------------------------------------------------------
 # Netlist editing
@@ -130,6 +134,32 @@ def test_undecided_and_wrong_points_count_as_longer():
     assert wrong.best_width == 8 and wrong.wrong == (2,) and not wrong.falls
 
 
+def test_equal_neighbours_count_as_falling():
+    falling = width_study.trend(points([30, 20, 20, 10]))
+    assert falling.falls and falling.best_width == 8
+    rising = width_study.trend(points([10, 20, 20, 30]))
+    assert not rising.falls and rising.best_width == 1
+
+
+def test_flat_end_neither_rises_nor_ends_at_the_widest():
+    found = width_study.trend(points([30, 20, 10, 10]))
+    assert (found.best_width, found.best_ns, found.widest_ns) == (4, 10, 10)
+    assert found.falls and found.inside and not found.rises
+
+
+@pytest.mark.parametrize("times, best_width", [
+    ([20, 10, 10, 30], 2),
+    ([30, 10, 10, 20], 2),
+    ([20, 10, 15, 10], 2),
+    ([10, 15, 10, 20], 1),
+], ids=["adjacent", "adjacent_mirrored", "apart", "apart_mirrored"])
+def test_tied_minima_take_the_narrowest_width(times, best_width):
+    forward = width_study.trend(points(times))
+    backward = width_study.trend(list(reversed(points(times))))
+    assert forward.best_width == backward.best_width == best_width
+    assert forward.best_ns == 10
+
+
 def test_order_of_the_points_does_not_matter():
     forward = width_study.trend(points([20, 10, 15, 12]))
     backward = width_study.trend(list(reversed(points([20, 10, 15, 12]))))
@@ -141,9 +171,18 @@ def test_order_of_the_points_does_not_matter():
     (points([20, 10, 15], widths=(1, 2, 2)), "once"),
     (points([20, -10, 15]), "positive"),
     (points([20, math.nan, 15]), "positive"),
+    (points([20, 0, 15]), "positive"),
+    (points([20, math.inf, 15]), "positive"),
+    (points([20, 10, 15], signs=[1, 0, 1]), "needs sign \\+1"),
+    (points([20, 10, 15], signs=[1, -1, 1]), "needs sign \\+1"),
+    (points([20, None, 15], signs=[1, 2, 1]), "sign must be"),
+    (points([20, None, 15], signs=[1, -2, 1]), "sign must be"),
     (points([None, None, None], signs=[0, 0, 0]), "no width decides"),
     (points([20, 10]) + [Point("strongarm", 4, 0.010, None, 9, 1)], "one design"),
-], ids=["short", "repeated", "negative", "nan", "undecided", "mixed"])
+    (points([20, 10]) + [Point("modified_pmos", 4, 0.200, None, 9, 1)], "one amplitude"),
+], ids=["short", "repeated", "negative", "nan", "zero", "infinity", "time_at_sign_0",
+        "time_at_sign_minus_1", "sign_2", "sign_minus_2", "undecided", "mixed",
+        "two_amplitudes"])
 def test_garbled_trend_input_fails(bad, message):
     with pytest.raises(StudyError, match=message):
         width_study.trend(bad)
@@ -179,9 +218,69 @@ def test_garbled_table_fails(tmp_path, monkeypatch, change, message):
         width_study.read_points(path)
 
 
+DECIDED = Point("modified_nmos", 1, 0.010, 30.9, 36.4, 1)
+
+
+@pytest.mark.parametrize("written, message", [
+    ([Point("modified_nmos", 1, 0.010, 30.9, 36.4, 7)],           "sign must be"),
+    ([Point("modified_nmos", 1, 0.010, 30.9, None, 2)],           "sign must be"),
+    ([Point("modified_nmos", 1, 0.010, 30.9, None, -2)],          "sign must be"),
+    ([Point("modified_nmos", 0, 0.010, 30.9, 36.4, 1)],           "width must be"),
+    ([Point("modified_nmos", math.nan, 0.010, 30.9, 36.4, 1)],    "width must be"),
+    ([Point("modified_nmos", math.inf, 0.010, 30.9, 36.4, 1)],    "width must be"),
+    ([Point("modified_nmos", 1, -0.010, 30.9, 36.4, 1)],          "dv must be"),
+    ([Point("modified_nmos", 1, 0, 30.9, 36.4, 1)],               "dv must be"),
+    ([DECIDED, DECIDED],                                                "given twice"),
+    ([DECIDED, Point("modified_nmos", 1, 0.010, 30.9, 36.5, 1)],     "given twice"),
+    ([Point("modified_nmos", 1, 0.010, 30.9, 36.5, 1), DECIDED],     "given twice"),
+    ([Point("modified_nmos", 1, 0.010, 30.9, 36.4, 0)],           "needs sign \\+1"),
+    ([Point("modified_nmos", 1, 0.010, 30.9, 36.4, -1)],          "needs sign \\+1"),
+], ids=["sign_7", "sign_2", "sign_minus_2", "width_0", "width_nan", "width_infinity",
+        "dv_negative", "dv_0", "repeated_equal", "repeated_rising", "repeated_falling",
+        "time_at_sign_0", "time_at_sign_minus_1"])
+def test_garbled_point_in_table_fails(tmp_path, monkeypatch, written, message):
+    monkeypatch.setattr(width_study, "model_decision", lambda *arguments: 40.0)
+    path = tmp_path / "tables.rst"
+    width_study.write_tables(written, path)
+    with pytest.raises(StudyError, match=message):
+        width_study.read_points(path)
+
+
 def test_missing_table_fails(tmp_path):
     with pytest.raises(StudyError, match="missing"):
         width_study.read_points(tmp_path / "absent.rst")
+
+
+def test_model_table_covers_the_compared_width_only(monkeypatch):
+    monkeypatch.setattr(width_study, "model_decision", lambda *arguments: 40.0)
+    measured = [Point("modified_nmos", 1, 0.010, 30.9, 36.4, 1),
+                Point("modified_nmos", 2, 0.010, 27.6, 33.6, 1),
+                Point("strongarm", 1, 0.010, 19.7, 28.8, 1),
+                Point("modified_pmos", 1, 0.200, None, None, 0)]
+    rows = read_table(".. _model:\n\n" + width_study.model_table(measured), "model")
+    assert rows == [["modified_nmos", "1", "10", "36.4", "40", "1.1"],
+                    ["modified_pmos", "1", "200", "never", "40", "n/a"]]
+
+
+def test_committed_model_table_is_current():
+    text = width_study.TABLES.read_text()
+    assert text.startswith(width_study.HEADER)
+    committed = read_table(text, "width-model")
+    fresh = read_table(".. _width-model:\n\n" + width_study.model_table(width_study.read_points()),
+                       "width-model")
+
+    expected = {(name, f"{dv * 1e3:g}") for name, design in DESIGNS.items()
+                if design.cell == "phase_sampler" for dv in width_study.AMPLITUDES}
+    assert {(row[0], row[2]) for row in committed} == expected
+    assert len(committed) == len(expected)
+    assert [row[:5] for row in fresh] == [row[:5] for row in committed]
+
+    # The committed ratio was taken from the unrounded sweep time
+    for new, old in zip(fresh, committed):
+        if "n/a" in (new[5], old[5]):
+            assert new[5] == old[5], old
+        else:
+            assert float(old[5]) == pytest.approx(float(new[5]), rel=RATIO_TOLERANCE), old
 
 
 def test_plot_is_drawn(tmp_path):

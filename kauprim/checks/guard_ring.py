@@ -57,11 +57,13 @@ def read_rings(path, cell):
         if table["kind"] not in KINDS:
             raise CheckError(f"{path}: ring {table['name']} has kind {table['kind']!r}, "
                              f"not one of {', '.join(KINDS)}")
-        if not isinstance(table["gates"], int) or table["gates"] < 1:
+        # Refuse a bool by name, because Python counts it as an int and true would pass as 1.
+        count = table["gates"]
+        if not isinstance(count, int) or isinstance(count, bool) or count < 1:
             raise CheckError(f"{path}: ring {table['name']} must enclose a positive whole "
-                             f"number of gates, not {table['gates']!r}")
+                             f"number of gates, not {count!r}")
         if table["cell"] == cell:
-            rings.append(Expected(table["name"], table["kind"], table["net"], table["gates"]))
+            rings.append(Expected(table["name"], table["kind"], table["net"], count))
     if not rings:
         raise CheckError(f"{path} lists no ring for cell {cell}")
     return rings

@@ -9,7 +9,9 @@ Magic's sky130 generators, and the cell is placed and wired in klayout.db.
 ## 1. Commands
 
 The project is driven by the two make commands below. Both do all set-up on a fresh machine,
-installing the Python packages of pyproject.toml on first use.
+installing the Python packages that pyproject.toml depends on at first use. kauprim itself is
+never installed, so every command runs from the checkout's own folder and imports its own tree,
+and two checkouts on one machine stay apart.
 
 | Command | What it does |
 |---|---|

@@ -59,21 +59,28 @@ zero hides a band of inverted decisions at large inputs.
 2. Figures of the first layout
 ------------------------------------------------------------------
 
-The tables below come from one run of signoff run signoff/phase_sampler.toml on the tree of
-commit 53fc033 (6.5 minutes on 8 cores, 19.6 minutes of processor time), with the figures
-taken from its values file by python -m kauprim.results. The layout is the first layout, with the nMOS input pair and the
-reset and wiring that the design review found failing (F1 to F3), so the decision and offset
-rows fail at every corner, as that review predicted. Only kickback meets its limit at every
-corner, and the supply current fails at fs_hot alone.
+The tables below come from one run of .ci/run on a fresh clone of commit 8eb75ae, pinned to two
+cores with taskset -c 0,1, whose signoff run signoff/phase_sampler.toml took 22.2 minutes. The
+figures were taken from its values file by python -m kauprim.results, and a run of the same
+benches and layout on 8 cores gave the same values file. The layout is the first layout, with the
+nMOS input pair and the reset and wiring that the design review found failing (F1 to F3), so the
+decision and offset rows fail at every corner, as that review predicted. Only kickback meets its
+limit at every corner.
 
 .. include:: results_tables.rst
 
+The supply current has no figure at any corner, because the outputs miss 15 (fs_hot), 19
+(ff_cold) or all 20 of the toggles of the power bench's window. The mean current drawn while
+they are stuck, which the bench prints as i_untoggled_ua, is 0.058 uA at fs_cold to 2.17 uA at
+fs_hot, and 0.478 uA at tt.
+
 The offset rows count 29 of the 40 samples at the +600 mV range end: 17 samples find no trip
 on either ramp, and 12 find one on a single ramp or two trips more than a coarse step apart.
-The other 11 samples trip between 479 and 587 mV from zero. On the schematic at tt 27 C
-without mismatch the same bench gives 0 mV with 0.59 mV of hysteresis and six turns over the
-two ramps, because the decision inverts near plus and minus 300 mV, while the decide bench
-gives 36.3 ns with no error (signoff sim --schematic at tt).
+The other 11 samples trip between 479 and 587 mV from zero. 13 samples show extra turns (12 with
+two and one with one). On the schematic at tt 27 C without mismatch the same bench gives 0 mV
+with 0.59 mV of hysteresis and four extra turns, because the decision inverts near plus and
+minus 300 mV, and the decide bench counts 6 errors at 250, 300 and 400 mV in both signs
+(signoff sim --schematic at tt).
 
 ------------------------------------------------------------------
 3. Second calculations

@@ -19,18 +19,20 @@ all: layout netlists plots
 # Python packages
 # ------------------------------------------------------------------
 
-SETUP := build/setup.stamp
+SETUP        := build/setup.stamp
+REQUIREMENTS := build/requirements.txt
 
 setup: $(SETUP)
 
-# Only the dependencies are installed, never the project itself, so that every
-# checkout on a machine imports its own tree from the folder it runs in.
-$(SETUP): pyproject.toml
+$(REQUIREMENTS): pyproject.toml
 	mkdir -p build
 	$(PYTHON) -c 'import tomllib; project = tomllib.load(open("pyproject.toml", "rb"))["project"]; \
-	    print(*project["dependencies"], *project["optional-dependencies"]["test"], sep="\n")' \
-	    > build/requirements.txt
-	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r build/requirements.txt
+	    print(*project["dependencies"], *project["optional-dependencies"]["test"], sep="\n")' > $@
+
+# Only the dependencies are installed, never the project itself, so that every
+# checkout on a machine imports its own tree from the folder it runs in.
+$(SETUP): $(REQUIREMENTS)
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r $<
 	touch $@
 
 # ------------------------------------------------------------------

@@ -6,7 +6,7 @@ import subprocess
 import sys
 import tomllib
 
-from conftest import ROOT
+from conftest import ROOT, make
 
 
 def setup_commands():
@@ -25,18 +25,11 @@ def test_setup_installs_the_dependencies_only():
         assert not any(word.strip("'\"").startswith(".") for word in words), line
 
 
-def test_setup_lists_every_dependency(tmp_path):
-    # the command that writes the requirements, run on its own
-    commands = setup_commands().replace("\\\n", " ")
-    writer = next(line for line in commands.splitlines() if "requirements.txt" in line
-                  and "pip install" not in line)
-    writer = writer.replace("> build/requirements.txt", f"> {tmp_path / 'requirements.txt'}")
-    writer = writer.replace("python3 ", f"{sys.executable} ", 1)
-    subprocess.run(writer, shell=True, cwd=ROOT, check=True)
-
+def test_setup_lists_every_dependency():
+    make("build/requirements.txt")
     project = tomllib.loads((ROOT / "pyproject.toml").read_text())["project"]
     expected = project["dependencies"] + project["optional-dependencies"]["test"]
-    assert (tmp_path / "requirements.txt").read_text().split() == expected
+    assert (ROOT / "build" / "requirements.txt").read_text().split() == expected
 
 
 def test_checkout_imports_its_own_tree():

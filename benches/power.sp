@@ -62,8 +62,7 @@ meas tran i_vdd avg i(vvdd) from=$&from to=$&to
 let i_window_ua = -i_vdd * 1e6
 echo "missing_toggles = $&missing_toggles"
 if missing_toggles eq 0
-  let i_supply_ua = i_window_ua
-  echo "i_supply_ua = $&i_supply_ua"
+  echo "i_supply_ua = $&i_window_ua"
 else
   echo "i_untoggled_ua = $&i_window_ua"
 end

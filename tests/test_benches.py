@@ -50,13 +50,14 @@ ctop    top VSS {SWITCHED_F}
 """
 
 
-def banded_sampler(low_mv, high_mv, offset_mv=3):
-    """A static stand-in deciding the sign of INP - INN + offset, inverted for differences
-    from low_mv to high_mv."""
+def banded_sampler(bands, offset_mv=3):
+    """A static stand-in deciding the sign of INP - INN + offset, inverted inside each band
+    of differences (low_mv, high_mv)."""
+    inside = " + ".join(f"u(v(diff) - {low}m) * u({high}m - v(diff))" for low, high in bands)
     return f"""\
 .subckt phase_sampler CLK INP INN Q QB VDD VSS
 bdiff diff VSS v = v(INP) - v(INN) + {offset_mv}m
-bsign sign VSS v = v(diff) * (1 - 2 * u(v(diff) - {low_mv}m) * u({high_mv}m - v(diff)))
+bsign sign VSS v = v(diff) * (1 - 2 * ({inside}))
 bq    Q  VSS v = v(VDD) * u(v(sign))
 bqb   QB VSS v = v(VDD) * u(-v(sign))
 .ends
@@ -109,20 +110,14 @@ def test_offset_reads_a_series_source(netlists, tmp_path, pin, sign):
     assert figures["vos_mv"] == pytest.approx(sign * SHIFT_MV, abs=2)
 
 
-@pytest.mark.parametrize("low_mv, high_mv, extra", [(700, 800, 0), (250, 350, 2),
-                                                    (-350, -250, 2), (-400, 400, 4)],
+@pytest.mark.parametrize("bands, extra", [([(700, 800)], 0), ([(250, 350)], 2),
+                                          ([(-350, -250)], 2), ([(250, 400), (-400, -250)], 4)],
                          ids=["no_band", "positive_band", "negative_band", "both_bands"])
-def test_offset_counts_turns_beyond_the_trip(tmp_path, low_mv, high_mv, extra):
-    # the outer band (-400 to 400 mV, inverted outside 250 mV) is made of two bands
-    if low_mv < 0 < high_mv:
-        cell = banded_sampler(250, 400).replace(
-            "u(v(diff) - 250m) * u(400m - v(diff))",
-            "(u(v(diff) - 250m) * u(400m - v(diff)) + u(-v(diff) - 250m) * u(400m + v(diff)))")
-    else:
-        cell = banded_sampler(low_mv, high_mv)
+def test_offset_counts_turns_beyond_the_trip(tmp_path, bands, extra):
+    cell = banded_sampler(bands)
     figures = spice.run(deck("offset", cell=cell), tmp_path / "offset", TIMEOUT_S,
                         figures=("vos_mv", "extra_turns", "transitions"))
-    print(f"\nband {low_mv} to {high_mv} mV: transitions = {figures['transitions']:.0f}, "
+    print(f"\nbands {bands} mV: transitions = {figures['transitions']:.0f}, "
           f"extra_turns = {figures['extra_turns']:.0f}, vos_mv = {figures['vos_mv']:.3f}")
     assert figures["extra_turns"] == extra
     assert figures["vos_mv"] == pytest.approx(-3, abs=0.5)

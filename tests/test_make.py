@@ -9,16 +9,11 @@ import tomllib
 from conftest import ROOT, make
 
 
-def setup_commands():
+def test_setup_installs_the_dependencies_only():
     result = subprocess.run(["make", "-C", str(ROOT), "-n", "-B", "build/setup.stamp"],
                             check=True, capture_output=True, text=True)
-    return result.stdout
-
-
-def test_setup_installs_the_dependencies_only():
-    commands = setup_commands()
-    installs = [line for line in commands.splitlines() if "pip install" in line]
-    assert installs, commands
+    installs = [line for line in result.stdout.splitlines() if "pip install" in line]
+    assert installs, result.stdout
     for line in installs:
         words = line.split()
         assert "-e" not in words and "--editable" not in words, line

@@ -141,42 +141,69 @@ of one latch pMOS is not overcome by any input within ±300 mV).
 ------------------------------------------------------------------
 
 The feasibility table of Section 8 gives the model's prediction for the recommended sizing
-(pmos_matched, Section 6) at every row and corner of the specification, with its margin. The
+(pmos_matched, Section 5.1) at every row and corner of the specification, with its margin. The
 transient table gives the latch time of the same sizing from the core transient at every corner,
 and it overrides the model where the two disagree. The limits file holds the offset rows at every
 corner, while kauprim architecture, Section 3, names tt only, so both are shown. The wake rows and
 the area are outside the model.
 
-The rows below are met at tt 27 C by both the model and the bench.
+The model and the core transient find the rows below met at tt 27 C. The block's own benches,
+run later on the schematic with the block's clock inverter, buffers and SR latch (make
+attempt-benches ATTEMPT=pmos_matched, Section 5.2), find the decision 1.57 times slower than the
+model, so the margin of the decision row at tt is 4.3 ns rather than 20.9 ns.
 
 .. list-table::
    :header-rows: 1
-   :widths: 24 24 26 26
+   :widths: 18 14 28 22 18
 
    * - Row
      - Model
-     - Bench
+     - Core transient
+     - Block benches
      - Limit
    * - decision_time
      - 29.1 ns
      - 33.4 ns latch time, plus 5.55 ns of logic from the model
+     - 45.7 ns
      - at most 50 ns
    * - decision_errors
      - 0
      - sign correct at 10 mV
      - 0
+     - 0
    * - offset_sigma
      - 10.3 mV
      - gate shifts referred within 1.33 times of the model
+     - 11.1 mV over 40 samples
      - at most 12 mV
+   * - offset_spread
+     - ±30.8 mV
+     - not run
+     - -33.3 to +33.4 mV
+     - -36 to +36 mV
    * - supply_current
      - 0.288 uA
      - 0.168 uA without the clock inverter and SR latch
+     - 0.272 uA
      - at most 2 uA
    * - kickback
      - 19.8 mV
      - 5.63 mV rail to rail, 1.16 mV at 10 mV
+     - 5.38 mV
      - at most 20 mV
+
+The core transient drives clkg directly, while the decide bench adds the clock inverter's edge and
+reads Q and QB through the L = 0.15 um logic, which is where most of the 12 ns between the two
+goes. At the other corners the benches correct the feasibility claims of this section as follows.
+pmos_matched decides within 50 ns without error at tt, tt_hot, ss_hot and sf_hot only. The model
+also gives ff_hot, where the bench makes 4 errors, because the rail-to-rail reversals while CLK
+is high flip Q (the model has no reversal). At fs_hot Q stays stuck, so the power bench prints no
+supply figure and reads 2.23 uA drawn without toggles, against the model's 2.22 uA. The kickback
+is 30.7 mV at ff_hot, against 34.6 mV from the model and 35.1 mV from the core transient, and
+15.7 mV at fs_hot, where the model gives 40.6 mV. The review's runs of the same sizing gave an
+offset spread of -36.89 mV (sigma 11.46 mV) and 31.6 mV of kickback at ff_hot. The runs here
+give the figures above on the benches as committed, and the cause of the difference was not
+traced.
 
 The offset is set by the input pair's own mismatch (8.9 mV of the 10.3 mV), because the pMOS pair
 carries all but 0.2 % of the current at the metastable level. The rows that the model finds out of
@@ -216,9 +243,10 @@ reach are listed below with the reason.
        Ending the evaluation once the decision is made removes this current.
    * - kickback at tt_hot, ff_hot and fs_hot
      - The rise of vlat couples into both inputs through the channel of the input pMOS as it
-       forms. The bench gives 35.1 mV at ff_hot with a rail-to-rail input. The model's 40.6 mV
-       at fs_hot is 2.3 times the bench, so fs_hot is less certain. A slower vlat edge (a
-       narrower MCLK) reduces it at the cost of decision time (pmos_limited).
+       forms. The core transient gives 35.1 mV at ff_hot with a rail-to-rail input, and the
+       kickback bench 30.7 mV. The model's 40.6 mV at fs_hot is 2.3 times the core
+       transient and 2.6 times the kickback bench, which gives 15.7 mV there. A slower vlat
+       edge (a narrower MCLK) reduces it at the cost of decision time (pmos_limited).
    * - the stretch rows at 0.5 V and 20 MHz
      - The decision meets 25 ns only at tt_hot, and the devices are characterised at 0.6 V
        only.
@@ -232,6 +260,9 @@ which leaves 0.8 nA of the 5 nA for the enable logic, the level shifter and the 
 ------------------------------------------------------------------
 5. Attempts
 ------------------------------------------------------------------
+
+5.1 Sizings judged by the model
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 Seven sizings were judged by the model at every corner, and the attempts table of Section 8 lists
 them. The table below gives the idea and the outcome of each. "Never" in the tables means that
@@ -260,8 +291,10 @@ because an input device holds the losing node up.
        up at five of the 11 corners.
    * - pmos_matched
      - A 6/0.5 um pMOS pair (3 um2, 8.9 mV of pair mismatch), a 2/0.5 um latch nMOS, a weak
-       0.42/1 um latch pMOS and a 1/0.5 um MCLK. It meets every binding row at tt and the
-       decision at every warm corner except fs_hot.
+       0.42/1 um latch pMOS and a 1/0.5 um MCLK. The model has it meeting every binding row
+       at tt and the decision at every warm corner except fs_hot. The block's benches find the
+       decision at tt, tt_hot, ss_hot and sf_hot only, and 30.7 mV of kickback at ff_hot
+       (Section 5.2).
    * - pmos_strong_latch
      - The same with a 6/0.5 um latch nMOS. It decides at fs_hot, but the decision slows to
        50.5 ns at tt, over the limit, and fails at sf_hot, where the pMOS is slow.
@@ -270,55 +303,264 @@ because an input device holds the losing node up.
        current and kickback fall to 1.79 uA and 15.6 mV, but the decision takes 47.8 ns at tt
        and fails at sf_hot and fs_hot.
 
-Forward body bias of the latch, the pre-amplifier stage of "Exploring Speed Maximization of
-Frequency-to-Digital Conversion for Ultra-Low-Voltage VCO-Based ADCs", Section III.C, and a
-self-timed end of evaluation were not tried, because each changes the topology beyond the sizes
-the model takes. They remain the candidates for the cold decision and for the supply current at
-fs_hot.
+The topology attempts of Section 5.2 go beyond the sizes the model takes, so they are judged by
+the block's benches alone.
 
-------------------------------------------------------------------
-6. Recommended input pair and first sizing
-------------------------------------------------------------------
+5.2 Core attempts on the block's benches
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-The recommended input pair is pMOS, in parallel with the latch pMOS and with its sources on vlat
-(pmos_matched). The first sizing is listed below.
+Each attempt is a SPICE top in attempts/ that places the parametrised cells of
+attempts/cells.spice with its own sizes: the plain core (the pMOS pair of Section 5.1 on vlat),
+the window core, the nMOS-pair core of the first schematic, a buffer with its first-inverter
+output brought out, and the NOR SR latch. make attempts joins each top with the cells into
+build/attempts/NAME/phase_sampler.spice. make attempt-benches ATTEMPT=NAME runs the block's
+decks through signoff sim --schematic with signoff/attempts/attempt.toml: decide at all 11
+corners, kickback and power at tt, ff_hot and fs_hot, and offset over 40 mismatch samples at tt.
+make attempt-corners ATTEMPT=NAME adds kickback and power at every corner. Every bench figure of
+this section comes from these targets, run on 2026-12-22 at the commit that adds them. The
+attempts are never signed off and are not in the block's layout.
+
+The window core keeps the pMOS pair on vlat, but its drains (dl, dr) reach the latch nodes
+through the pMOS switches MSWL and MSWR. MSWL is gated by the inverse of sap's buffer
+first-inverter output, so once sap is read high the pair no longer feeds the losing node san,
+and MSWR likewise. The window is therefore self-timed from the buffers, and it closes at each
+corner when the decision has formed rather than after a set delay. In precharge both switches are
+on and MEQ, an nMOS on clkg, shorts dl to dr, which clears the last decision from the inner
+nodes. No node joins san and sap while the switches are open, because the switches break the
+drains and not the common source. A reset of dl and dr to VSS through 1/0.5 um nMOS was run
+first, on a prototype netlist that was not kept, and kicked back 26.6 mV at ff_hot, because both
+drains step down together at the start of precharge and couple into the inputs. The reset,
+clock-path and logic devices of every window attempt are at L = 0.5 um.
+
+The attempts are listed below with their idea.
 
 .. list-table::
    :header-rows: 1
-   :widths: 24 20 56
+   :widths: 20 80
+
+   * - Attempt
+     - Idea
+   * - pmos_matched
+     - The model's recommended sizing of Section 5.1 on the plain core, with the block's reset,
+       clock inverter, buffers and SR latch as drawn (nMOS at L = 0.15 um).
+   * - window_strong
+     - Window core with the strong latch of hazard H13: 8/0.35 um pair, 1/0.35 um latch pMOS,
+       4/0.5 um latch nMOS and 4/0.35 um MCLK, for the regeneration gain of a strong latch pMOS.
+   * - window
+     - Window core with the weak 0.42/1 um latch pMOS, 2/0.5 um latch nMOS and 1/0.5 um MCLK, so
+       that vlat rises slowly through the pair that is on.
+   * - window_bufn
+     - window with the buffers' first nMOS at 2/0.5 um, which lowers the level at which a
+       rising latch node is read.
+   * - window_fastclk
+     - window_bufn with a 4/0.5 um clock inverter nMOS and 2/0.5 um SR latch nMOS, for a faster
+       clkg fall at the cold corners.
+   * - window_logic
+     - window_bufn with 2/0.5 um SR latch nMOS and the buffers' second pMOS at 1/0.5 um, which
+       speed the SR latch at fs_cold and its input edge at sf_hot without touching the clkg edge.
+   * - wellbias
+     - window_bufn with the n-well of the pair, switches and latch pMOS at vnw, about 0.31 V,
+       from a divider of a diode-connected pMOS and nMOS (0.42/4 um each), held by a 49 um2 MIM
+       capacitor (hazard H14).
+   * - wellbias_both
+     - wellbias with the p-well of the latch nMOS and of the buffers' first nMOS (isolated in
+       deep n-well) on the same node, so that one bias forward biases both wells by about 0.3 V.
+   * - preamp
+     - The pre-amplifier latch of "Exploring Speed Maximization of Frequency-to-Digital
+       Conversion for Ultra-Low-Voltage VCO-Based ADCs", Section III.C: a plain core samples the
+       inputs on clkg, and a second plain core with a 2/0.5 um pair senses its outputs from a
+       clock that falls two inverter delays later and rises with clkg.
+   * - preamp_nmos
+     - preamp with the second stage on the nMOS-pair core, whose pair turns on as the first
+       stage's outputs rise from their reset level.
+
+The decide bench gives the decision time below in ns, or the number of wrong or late decisions
+in the 50 cycles where any is made. The limit is 50 ns without error.
+
+==============  ======  =======  ======  =======  ======  =======  ======  =======  ======  =======  ======
+Attempt         tt      tt_cold  tt_hot  ss_cold  ss_hot  ff_cold  ff_hot  sf_cold  sf_hot  fs_cold  fs_hot
+==============  ======  =======  ======  =======  ======  =======  ======  =======  ======  =======  ======
+pmos_matched    45.7    36 err   16.6    50 err   43.0    18 err   4 err   50 err   46.6    43 err   13 err
+window_strong   23.1    20 err   13.9    50 err   25.0    27.5     9.6     50 err   26.9    4 err    15.3
+window          32.5    28 err   20.2    50 err   34.9    37.9     14.6    50 err   39.9    12 err   22.4
+window_bufn     32.1    28 err   19.4    50 err   34.5    37.4     14.2    50 err   40.8    47.5     24.4
+window_fastclk  33.2    30 err   20.0    50 err   36.1    38.0     14.3    50 err   44.3    40.4     24.9
+window_logic    31.5    28 err   19.1    50 err   32.9    37.1     15.3    50 err   39.6    41.9     26.1
+wellbias        27.6    20 err   19.9    50 err   30.4    29.6     16.0    50 err   32.3    48.5     26.2
+wellbias_both   25.0    14 err   16.7    50 err   27.9    25.8     11.8    50 err   30.7    4 err    16.8
+preamp          10 err  46 err   23.8    50 err   48.0    16 err   15.5    50 err   12 err  42 err   4 err
+preamp_nmos     18 err  50 err   30.6    50 err   42 err  22 err   4 err   50 err   50 err  42 err   4 err
+==============  ======  =======  ======  =======  ======  =======  ======  =======  ======  =======  ======
+
+Kickback (mV), supply current (uA) and the offset over 40 samples at tt (sigma and the mean
+plus and minus three sigma, in mV) are listed below. A supply in parentheses is the current drawn
+while Q misses toggles, which the power bench does not print as a supply figure. The limits are
+20 mV, 2 uA, 12 mV and ±36 mV.
+
+==============  =======  ===========  ===========  =========  =============  =============  =====  ===============
+Attempt         Kick tt  Kick ff_hot  Kick fs_hot  Supply tt  Supply ff_hot  Supply fs_hot  Sigma  Spread
+==============  =======  ===========  ===========  =========  =============  =============  =====  ===============
+pmos_matched    5.4      30.7         15.7         0.27       1.65           (2.23)         11.12  -33.3 to +33.4
+window_strong   13.6     43.2         36.1         0.54       1.26           1.92           25.00  -72.6 to +77.4
+window          6.1      15.8         15.9         0.43       0.87           1.19           9.83   -29.7 to +29.3
+window_bufn     5.7      15.4         15.9         0.45       0.90           1.20           9.74   -29.5 to +28.9
+window_fastclk  5.7      15.6         19.7         0.50       0.96           1.27           9.76   -29.5 to +29.0
+window_logic    5.7      15.4         15.9         0.50       1.01           1.35           9.75   -29.5 to +29.0
+wellbias        6.6      17.5         17.7         0.49       1.02           1.30           9.36   -26.9 to +29.3
+wellbias_both   6.5      17.8         18.0         0.48       0.98           1.32           9.53   -27.2 to +30.0
+preamp          5.5      16.9         16.9         (0.66)     1.66           2.03           13.67  -41.2 to +40.8
+preamp_nmos     5.4      16.8         16.6         0.63       1.59           2.02           95.90  297.1 to +872.5
+==============  =======  ===========  ===========  =========  =============  =============  =====  ===============
+
+The window cures what it was built for. It holds Q through the rail-to-rail reversals at every
+warm corner, it decides at fs_hot, where the pair held both nodes of pmos_matched near 0.5 V, and
+it cuts the supply at fs_hot from 2.23 uA to 1.2 uA, because the losing node no longer draws
+through the pair for the rest of evaluation. As expected from hazard H16 it leaves the offset to
+the pair and the latch pMOS (9.7 mV against 11.1 mV, from the wider 8/0.35 um pair). The strong
+latch of window_strong decides fastest at the warm corners, but its 4/0.35 um MCLK steps vlat up
+through the pair and kicks back 43.2 mV at ff_hot, and its 1/0.35 um latch pMOS doubles the
+offset sigma to 25 mV. The kickback of the window attempts with a 1/0.5 um MCLK is 15.4 to
+19.7 mV, and window_fastclk shows that a faster clkg edge brings it to 19.7 mV at fs_hot, so the
+clock inverter is sized together with the vlat edge. Forward well bias speeds every warm corner
+and cuts the errors at tt_cold from 28 to 14, but costs about 2 mV of kickback at ff_hot and
+fs_hot, and with the p-well also biased it misses 4 decisions at fs_cold. The divider alone draws
+0.58 nA at tt 27 C and 3.6 nA at 85 C, with vnw at 0.309 V (ngspice -b
+attempts/well_bias_divider.sp), which is 12 % of the 5 nA standby budget at tt. The two
+pre-amplifier attempts are slower than a single core at 0.6 V and miss the decision at tt. A
+probe of preamp's tt run shows the first stage's outputs at 0.24 and 0.26 V when the second
+stage starts, which leaves the second stage's pMOS pair little gate drive, so the second stage
+resolves about 30 ns later. preamp_nmos was not probed.
+
+5.3 Chosen core at every corner
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+window_logic is the chosen core (Section 6). Its decision, kickback and supply at every corner
+are listed below, from make attempt-benches and make attempt-corners with ATTEMPT=window_logic,
+against pmos_matched from the same targets, in the units and notation of Section 5.2. Its offset
+at tt is 9.75 mV sigma with a spread of -29.5 to +29.0 mV, against 11.1 mV and -33.3 to +33.4 mV
+for pmos_matched.
+
+=======  ======  ============  ========  ============  ======  ============
+Corner   Decide  pmos_matched  Kickback  pmos_matched  Supply  pmos_matched
+=======  ======  ============  ========  ============  ======  ============
+tt       31.5    45.7          5.7       5.4           0.50    0.27
+tt_cold  28 err  36 err        1.6       1.1           (0.13)  (0.06)
+tt_hot   19.1    16.6          9.5       11.8          0.65    0.63
+ss_cold  50 err  50 err        0.4       0.1           (0.07)  (0.04)
+ss_hot   32.9    43.0          5.3       4.8           0.53    0.30
+ff_cold  37.1    18 err        4.9       6.6           0.46    (0.11)
+ff_hot   15.3    4 err         15.4      30.7          1.01    1.65
+sf_cold  50 err  50 err        0.3       0.1           (0.04)  (0.03)
+sf_hot   39.6    46.6          7.6       19.1          0.49    0.24
+fs_cold  41.9    43 err        4.7       3.9           0.53    (0.15)
+fs_hot   26.1    13 err        15.9      15.7          1.35    (2.23)
+=======  ======  ============  ========  ============  ======  ============
+
+The chosen core meets the kickback row at all 11 corners and the supply row at every corner where
+it decides, and the offset rows at tt. The decision rows are met at eight corners. At tt_cold,
+ss_cold and sf_cold Q misses every toggle of the power bench, so no supply figure is printed
+there.
+
+5.4 Rows out of reach
+~~~~~~~~~~~~~~~~~~~~~
+
+decision_time and decision_errors stay unmet at tt_cold, ss_cold and sf_cold for every attempt.
+At ss_cold and sf_cold the pMOS pair and the pMOS switches carry too little at -40 C. A probe of
+window_bufn's ss_cold decide run (the run's deck with the inner nodes written out) shows the latch
+nodes rising by less than 30 mV in the 50 ns of evaluation, with dl near 0.3 V, which leaves the
+switch MSWL about 0.3 V of source-gate voltage, well below its threshold at ss -40 C. The same
+probe shows two hazards that remain at ss_cold. The buffer's first inverter has not recovered
+from the last decision when the next evaluation starts (san_mid at 0.34 V), so one switch starts
+the cycle partly open, and MEQ leaves 0.19 V between dl and dr. pmos_matched, which has no
+switch, also makes 50 errors there, so the pair itself is too weak, as Section 4 found for every
+sizing. At tt_cold the window core splits the nodes too slowly. In window_logic's tt_cold run
+the latch nodes stand at 0.28 and 0.23 V 48 ns into evaluation, so the split has not yet
+regenerated. Forward well bias (wellbias_both) brings the decision forward enough to cut the
+errors to 14, and a probe of its tt_cold run shows the remaining errors to be correct decisions
+that reach Q after the falling CLK edge.
+The three attempts recorded for these rows, each short enough to stand as an out_of_reach record
+of the locked limits file, are these:
+
+1. window_logic, the self-timed input window with logic at L = 0.5 um: 28 errors in 50 cycles at
+   tt_cold and 50 at ss_cold and sf_cold (make attempt-benches ATTEMPT=window_logic).
+2. wellbias_both, the window core with both wells forward biased by about 0.3 V from a
+   mid-rail divider: 14 errors at tt_cold, 50 at ss_cold and sf_cold, and 4 at fs_cold (make
+   attempt-benches ATTEMPT=wellbias_both).
+3. preamp, the pre-amplifier latch of "Exploring Speed Maximization of Frequency-to-Digital
+   Conversion for Ultra-Low-Voltage VCO-Based ADCs", Section III.C, ahead of a second plain
+   core: 46 errors at tt_cold and 50 at ss_cold and sf_cold, and 10 at tt (make
+   attempt-benches ATTEMPT=preamp).
+
+The best figure of the rows at these corners is 14 errors at tt_cold (wellbias_both), and 50
+errors, with no decision within 50 ns, at ss_cold and sf_cold for every attempt. The stretch rows
+at 0.5 V and 20 MHz miss at every corner for every window attempt.
+
+5.5 Rows met at some corners
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+For the chosen core, decision_time and decision_errors pass at tt, tt_hot, ss_hot, ff_cold,
+ff_hot, sf_hot, fs_cold and fs_hot. A project row with the same limits at these eight corners
+lets a met corner gate CI, and the half_width_input and clock_device_shrunk faults can then point
+at it. The supply row passes at the same eight corners, kickback at all 11, and the offset rows
+at tt, where the specification holds them.
+
+------------------------------------------------------------------
+6. Recommended core and sizing
+------------------------------------------------------------------
+
+The recommended core is window_logic: the pMOS pair on vlat with its drains switched off the
+latch nodes by the opposite buffer, the equaliser MEQ on the inner nodes, and the reset, clock
+path and logic at L = 0.5 um. Its devices are listed below. The layout issue carries these
+sizes into the block's schematic and layout.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 26 16 58
 
    * - Device
      - W / L (um)
      - Reason
    * - MINP, MINN
-     - 6 / 0.5
-     - 3 um2 keeps the pair's own mismatch at 8.9 mV, and L = 0.5 um keeps its current at the
-       hot fast corners below that of L = 0.35 um
-   * - MNL, MNR
-     - 2 / 0.5
-     - strong enough to pull the losing node down against the input pMOS at every warm corner
-       except fs_hot, and at L = 0.5 um for the cold corners (hazard H8)
+     - 8 / 0.35
+     - 2.8 um2 holds the offset sigma at 9.75 mV, and the pair out-drives the weak latch pMOS
+       so that it sets the decision
+   * - MSWL, MSWR
+     - 2 / 0.35
+     - the window switches, each gated from the opposite buffer through MWL or MWR
+   * - MEQ
+     - 1 / 0.5
+     - equalises dl and dr in precharge without stepping them to VSS
    * - MPL, MPR
      - 0.42 / 1
-     - weak, so the input pair sets the decision and the latch pMOS mismatch adds little
+     - weak, so the latch pMOS mismatch adds little to the offset
+   * - MNL, MNR
+     - 2 / 0.5
+     - pull the losing node down once the pair's path to it is cut
    * - MCLK
      - 1 / 0.5
-     - enough current for a 29 ns decision at tt with a slower vlat edge than 4 um
+     - a slow vlat edge keeps the kickback at or below 15.9 mV at every corner
    * - MRL, MRR
-     - 1 / 0.15
-     - unchanged
+     - 1 / 0.5
+     - reset the latch nodes, at L = 0.5 um for fs_cold
+   * - MWLP, MWRP and MWLN, MWRN
+     - 0.42 / 0.5 each
+     - the inverters that gate the switches from the buffers' first-inverter outputs
+   * - MCKP, MCKN
+     - 1 / 0.5 and 2 / 0.5
+     - the clock inverter, sized with MCLK for the kickback at fs_hot
+   * - buffer MP1, MN1
+     - 0.42 / 0.5 and 2 / 0.5
+     - the first inverter reads a rising latch node early
+   * - buffer MP2, MN2
+     - 1 / 0.5 and 1 / 0.5
+     - the second inverter drives the SR latch input at sf_hot
+   * - SR latch pMOS and nMOS
+     - 1 / 0.5 and 2 / 0.5
+     - the nMOS pull the opposite output down at fs_cold
 
-The reasons are these. Only a pMOS pair brings the offset within the specification at
-vcm = VDD/2, because an nMOS pair there carries tens of times less than the latch (review R9).
-The pMOS pair also keeps the reset feedthrough harmless, because its sources sit on vlat rather
-than on VSS, so it cannot conduct in reverse when the latch nodes dip below VSS (review R3). The
-warm corners decide within 50 ns in the core transient except fs_hot.
-
-The layout issue should also take the buffers' and SR latch's nMOS to L = 0.5 um, which the
-fs_cold decision needs, and add an end of evaluation once the decision is made, which the supply
-current and the held node at fs_hot need. The decision at tt_cold, ss_cold and sf_cold, the
-offset at the cold corners and the kickback at the hot fast corners remain out of reach for this
-topology and stay in signoff/pending.
+The decision at tt_cold, ss_cold and sf_cold and the stretch rows remain out of reach (Section
+5.4) and stay in signoff/pending. The fs_cold decision has 8.1 ns of margin on the schematic,
+and the extracted latch-node wiring of the layout will take part of it.
 
 ------------------------------------------------------------------
 7. Input-pair width

@@ -57,9 +57,15 @@ The repository is laid out as follows.
 | kauprim/width_study.py | input-pair width sweep of phase_sampler and strongarm_sampler |
 | kauprim/results.py | tables of the sign-off figures for the results page |
 | benches/ | ngspice decks of the decide, offset, kickback and power benches that signoff runs |
-| signoff/ | sign-off configuration, the specification's limits, the pending list and the guard rings each cell keeps |
+| attempts/ | SPICE cells and tops of the sizing study's core attempts, judged with the block's benches |
+| signoff/ | sign-off configuration, the specification's limits, the pending list, the guard rings each cell keeps, and attempts/attempt.toml for the core attempts |
 | doc/ | design review table, primitives, sizing study, width study and results |
 | tests/ | pytest files, with faults/ for the planted layout faults and cases/ for inputs written here |
+
+`make attempts` writes each core attempt's netlist to build/attempts/NAME/phase_sampler.spice,
+`make attempt-benches ATTEMPT=NAME` runs the block's benches on it with `signoff sim --schematic`,
+and `make attempt-corners ATTEMPT=NAME` adds kickback and power at every corner (sizing study,
+Section 5.2). These runs are study runs and never a sign-off.
 
 Build products go to build/ and are never committed. The limits file
 signoff/phase_sampler.limits.toml is an unchanged copy of the locked specification, refreshed

@@ -11,7 +11,7 @@ from pathlib import Path
 
 import klayout.db as db
 
-from .layout_nets import CheckError, Nets, read_cell, region
+from .layout_nets import CheckError, Nets, read_cell, region, report
 
 KINDS = {"ptap": "psdm", "ntap": "nsdm"}
 BULK  = {"ptap": "nfet", "ntap": "pfet"}
@@ -244,19 +244,8 @@ def main(argv=None):
     parser.add_argument("--rings", required=True, help="TOML list of the expected rings")
     parser.add_argument("--cell", required=True)
     options = parser.parse_args(argv)
-    try:
-        failures, passes = check(options.gds, options.netlist, options.rings, options.cell)
-    except CheckError as error:
-        print(f"guard_ring: cannot run: {error}")
-        print(f"GUARD RING FAIL {options.cell}")
-        return 1
-    for line in passes:
-        print(f"guard_ring: pass {line}")
-    for line in failures:
-        print(f"guard_ring: fail {line}")
-    verdict = "FAIL" if failures else "PASS"
-    print(f"GUARD RING {verdict} {options.cell}")
-    return 1 if failures else 0
+    return report("guard_ring", "GUARD RING", options.cell,
+                  lambda: check(options.gds, options.netlist, options.rings, options.cell))
 
 
 if __name__ == "__main__":

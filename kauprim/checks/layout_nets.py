@@ -13,6 +13,22 @@ class CheckError(ValueError):
     """An input of a check is missing or cannot be read."""
 
 
+def report(tag, title, cell, run):
+    """Print the pass and fail lines of a check and its verdict, and return the exit code."""
+    try:
+        failures, passes = run()
+    except CheckError as error:
+        print(f"{tag}: cannot run: {error}")
+        print(f"{title} FAIL {cell}")
+        return 1
+    for line in passes:
+        print(f"{tag}: pass {line}")
+    for line in failures:
+        print(f"{tag}: fail {line}")
+    print(f"{title} {'FAIL' if failures else 'PASS'} {cell}")
+    return 1 if failures else 0
+
+
 def read_cell(path, cell_name):
     """The layout of a GDS file and its cell of that name, which must be the only top cell."""
     path = Path(path)

@@ -47,7 +47,7 @@ The repository is laid out as follows.
 | xschem/ | schematics and symbols, with the StrongARM comparison sampler |
 | magic/devices.tcl | device cells from the sky130 generators |
 | kauprim/layout/ | klayout.db generators, the primitives with their demo cells, and the sampler floorplan |
-| kauprim/checks/ | the guard-ring check on a GDS and its extracted netlist |
+| kauprim/checks/ | the guard-ring check on a GDS and its extracted netlist, and the balance check of the extracted latch nodes |
 | kauprim/spice.py | single-threaded ngspice runner for benches and studies |
 | kauprim/characterise.py | single-device characterisation that writes the device fixture |
 | kauprim/data/ | the device fixture read by the hand model |

@@ -510,8 +510,10 @@ at tt, where the specification holds them.
 
 The recommended core is window_logic: the pMOS pair on vlat with its drains switched off the
 latch nodes by the opposite buffer, the equaliser MEQ on the inner nodes, and the reset, clock
-path and logic at L = 0.5 um. Its devices are listed below. The layout issue carries these
-sizes into the block's schematic and layout.
+path and logic at L = 0.5 um. Its devices are listed below. The core is drawn in xschem as
+window_core, tap_buffer and sr_latch under window_sampler, which tests/test_window_schematic.py
+compares device by device with the window_logic netlist. The layout issue carries these cells
+into the block's schematic and layout.
 
 .. list-table::
    :header-rows: 1

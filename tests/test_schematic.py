@@ -201,11 +201,12 @@ def pwl(levels, times):
     return " ".join(f"{time}n {level:.4f}" for time, level in points)
 
 
-def bench(title, corner, temp, inp, inn, input_times, measures, stop):
+def bench(title, corner, temp, inp, inn, input_times, measures, stop,
+          netlist=NETLIST / "phase_sampler.spice", cell="phase_sampler"):
     return "\n".join([
         title,
         spice.model_lib(corner),
-        f".include {NETLIST / 'phase_sampler.spice'}",
+        f".include {netlist}",
         f".temp {temp}",
         "",
         f"vvdd vdd 0 {VDD}",
@@ -214,7 +215,7 @@ def bench(title, corner, temp, inp, inn, input_times, measures, stop):
         f"vinp inp 0 pwl({pwl(inp, input_times)})",
         f"vinn inn 0 pwl({pwl(inn, input_times)})",
         "",
-        "xdut clk inp inn q qb vdd vss phase_sampler",
+        f"xdut clk inp inn q qb vdd vss {cell}",
         "cq q 0 5f",
         "cqb qb 0 5f",
         "",

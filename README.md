@@ -44,7 +44,7 @@ The repository is laid out as follows.
 
 | Path | Contents |
 |---|---|
-| xschem/ | schematics and symbols, with the StrongARM comparison sampler |
+| xschem/ | schematics and symbols, with the StrongARM comparison sampler and the cells of the recommended window core (window_sampler), which the block does not use yet |
 | magic/devices.tcl | device cells from the sky130 generators |
 | kauprim/layout/ | klayout.db generators, the primitives with their demo cells, and the sampler floorplan |
 | kauprim/checks/ | the guard-ring check on a GDS and its extracted netlist, and the balance check of the extracted latch nodes |

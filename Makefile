@@ -12,7 +12,7 @@ CELLS    := sampler_core buffer nor_sr_latch phase_sampler strongarm_sampler \
             window_core tap_buffer sr_latch window_sampler
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 
-.PHONY: all setup netlists attempts attempt-benches attempt-corners devices layout primitives plots guard-ring signoff test clean
+.PHONY: all setup netlists attempts attempt-benches attempt-corners well-bias-divider devices layout primitives plots guard-ring signoff test clean
 
 all: layout netlists plots
 
@@ -93,6 +93,13 @@ attempt-corners: build/attempts/$(ATTEMPT)/phase_sampler.spice
 	mkdir -p $(RUNS)
 	$(call study_run,kickback -j $(JOBS),kickback-all)
 	$(call study_run,power -j $(JOBS),power-all)
+
+# Level and current of the wellbias attempts' divider, with the kit's tt models
+well-bias-divider: attempts/well_bias_divider.sp
+	mkdir -p build/attempts
+	{ sed -n 1p $<; echo ".lib $(PDK_ROOT)/$(PDK)/libs.tech/combined/sky130.lib.spice tt"; \
+	    sed 1d $<; } > build/attempts/well_bias_divider.sp
+	cd build/attempts && ngspice -b well_bias_divider.sp | grep '^divider'
 
 # ------------------------------------------------------------------
 # Device cells

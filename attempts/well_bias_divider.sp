@@ -3,7 +3,7 @@
 * well_bias_divider.sp   well bias divider alone at tt
 * ------------------------------------------------------------------
 
-.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
+* make well-bias-divider adds the kit's tt model library after the title line
 
 vvdd vdd 0 0.6
 XMBP vnw vnw vdd vdd sky130_fd_pr__pfet_01v8_lvt L=4 W=0.42 nf=1 m=1

@@ -171,8 +171,9 @@ signoff/pending that holds the item open is named.
        sizing. The specification's limit of 50 ns stands.
      - The decide bench misses the 10 mV decision at every corner on the extracted first
        layout (results, Section 2). Sizing study, Sections 4 and 5 (hand model and core
-       transient). Pending ``phase_sampler:spec:decision_time``,
-       ``phase_sampler:spec:decision_errors`` and ``kauprim:study:recorded_attempts``.
+       transient). Pending ``phase_sampler:spec:decision_time`` and
+       ``phase_sampler:spec:decision_errors``. The core attempts are recorded in the sizing
+       study, Section 5.
    * - R2
      - high
      - In precharge MCLK sits at VGS = 0. At fs 85 C a short MCLK leaks more than a 1 um reset
@@ -260,8 +261,9 @@ signoff/pending that holds the item open is named.
        Section 6, recommends a pMOS pair of 6/0.5 um, for which the hand model gives an offset
        sigma of 10.3 mV at tt 27 C. The schematic and layout move to it in a later issue.
      - Sizing study, Sections 3 and 4 (model, and gate shifts referred to the input in the core
-       transient). Pending ``phase_sampler:spec:offset_sigma``,
-       ``phase_sampler:spec:offset_spread`` and ``kauprim:study:recorded_attempts``.
+       transient). Pending ``phase_sampler:spec:offset_sigma`` and
+       ``phase_sampler:spec:offset_spread``. The core attempts are recorded in the sizing
+       study, Section 5.
    * - R10
      - medium
      - A ramp of plus and minus 150 mV misses many trip points when sigma is near 100 mV, so the
@@ -354,8 +356,7 @@ whole sign-off run of Section 1.
        at tt 27 C.
      - Not fixed. The first-cut nMOS input pair at L = 0.15 um is kept, and none of the
        recorded attempts is made.
-     - Pending ``phase_sampler:spec:offset_sigma``, ``phase_sampler:spec:offset_spread`` and
-       ``kauprim:study:recorded_attempts``.
+     - Pending ``phase_sampler:spec:offset_sigma`` and ``phase_sampler:spec:offset_spread``.
    * - F5
      - medium
      - At fs 85 C both latch nodes rise to 0.55 V and both buffers fire. The outputs follow
@@ -619,7 +620,8 @@ failing cases and their figures are that review's. The figures of the state colu
        ff_hot.
      - Not built. The block keeps the first-cut nMOS input pair. Kickback is held by sign-off
        at every corner, so a core that kicks back more than 20 mV cannot be laid out.
-     - Pending ``kauprim:study:recorded_attempts``. The kickback row gates every corner.
+     - The core attempts are recorded in the sizing study, Section 5.2. Pending
+       ``phase_sampler:spec:decision_time``. The kickback row gates every corner.
    * - S2
      - high
      - A rail-to-rail reversal while CLK is high flips Q wherever a strong input pair sits in

@@ -424,12 +424,12 @@ offset sigma to 25 mV. The kickback of the window attempts with a 1/0.5 um MCLK 
 clock inverter is sized together with the vlat edge. Forward well bias speeds every warm corner
 and cuts the errors at tt_cold from 28 to 14, but costs about 2 mV of kickback at ff_hot and
 fs_hot, and with the p-well also biased it misses 4 decisions at fs_cold. The divider alone draws
-0.58 nA at tt 27 C and 3.6 nA at 85 C, with vnw at 0.309 V (ngspice -b
-attempts/well_bias_divider.sp), which is 12 % of the 5 nA standby budget at tt. The two
-pre-amplifier attempts are slower than a single core at 0.6 V and miss the decision at tt. A
-probe of preamp's tt run shows the first stage's outputs at 0.24 and 0.26 V when the second
-stage starts, which leaves the second stage's pMOS pair little gate drive, so the second stage
-resolves about 30 ns later. preamp_nmos was not probed.
+0.58 nA at tt 27 C and 3.6 nA at 85 C, with vnw at 0.309 V (make well-bias-divider), which is
+12 % of the 5 nA standby budget at tt. The two pre-amplifier attempts are slower than a single
+core at 0.6 V and miss the decision at tt. A probe of preamp's tt run shows the first stage's
+outputs at 0.24 and 0.26 V when the second stage starts, which leaves the second stage's pMOS
+pair little gate drive, so the second stage resolves about 30 ns later. preamp_nmos was not
+probed.
 
 5.3 Chosen core at every corner
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~

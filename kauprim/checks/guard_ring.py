@@ -11,7 +11,7 @@ from pathlib import Path
 
 import klayout.db as db
 
-from .layout_nets import CheckError, Nets, read_cell, region, report
+from .layout_nets import CheckError, Nets, netlist_cards, read_cell, region, report
 
 KINDS = {"ptap": "psdm", "ntap": "nsdm"}
 BULK  = {"ptap": "nfet", "ntap": "pfet"}
@@ -76,18 +76,8 @@ OTHER  = re.compile(r"^X\S+(\s+[^\s=]+)+\s+sky130_fd_pr__(?!nfet|pfet)\w+(\s+\S+
 
 def read_bulks(path, cell):
     """Bulk nets of the nfet and pfet devices of an extracted subcircuit, and its ports."""
-    path = Path(path)
-    if not path.is_file():
-        raise CheckError(f"extracted netlist {path} is missing")
-    lines = []
-    for raw in path.read_text().splitlines():
-        if raw.startswith("+") and lines:
-            lines[-1] += " " + raw[1:].strip()
-        else:
-            lines.append(raw.strip())
-
     ports, bulks, inside = None, {"nfet": set(), "pfet": set()}, False
-    for number, line in enumerate(lines, 1):
+    for number, line in netlist_cards(path):
         if not line or line.startswith("*"):
             continue
         words = line.split()

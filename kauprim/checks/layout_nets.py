@@ -13,6 +13,20 @@ class CheckError(ValueError):
     """An input of a check is missing or cannot be read."""
 
 
+def netlist_cards(path):
+    """Numbered lines of a netlist with continuation lines joined, stripped of spaces."""
+    path = Path(path)
+    if not path.is_file():
+        raise CheckError(f"extracted netlist {path} is missing")
+    cards = []
+    for number, raw in enumerate(path.read_text().splitlines(), 1):
+        if raw.startswith("+") and cards:
+            cards[-1] = (cards[-1][0], cards[-1][1] + " " + raw[1:].strip())
+        else:
+            cards.append((number, raw.strip()))
+    return cards
+
+
 def report(tag, title, cell, run):
     """Print the pass and fail lines of a check and its verdict, and return the exit code."""
     try:

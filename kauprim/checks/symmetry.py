@@ -7,11 +7,10 @@ import math
 import re
 import sys
 from dataclasses import dataclass
-from pathlib import Path
 
 from ..sizing import Core, Corner, SizingError, read_devices
 from ..study import ATTEMPTS, RECOMMENDED
-from .layout_nets import CheckError, report
+from .layout_nets import CheckError, netlist_cards, report
 
 LATCH    = ("san", "sap")
 SUPPLY_V = 0.6
@@ -141,18 +140,8 @@ def read_value(text):
 
 def read_netlist(path, cell):
     """Nets of a subcircuit and its wiring capacitance between each pair of nets, in F."""
-    path = Path(path)
-    if not path.is_file():
-        raise CheckError(f"extracted netlist {path} is missing")
-    lines = []
-    for number, raw in enumerate(path.read_text().splitlines(), 1):
-        if raw.startswith("+") and lines:
-            lines[-1] = (lines[-1][0], lines[-1][1] + " " + raw[1:].strip())
-        else:
-            lines.append((number, raw.strip()))
-
     nets, capacitors, inside, found = set(), {}, False, False
-    for number, line in lines:
+    for number, line in netlist_cards(path):
         if not line or line.startswith("*"):
             continue
         words = line.split()

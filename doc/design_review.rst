@@ -13,7 +13,9 @@ makes clkg from CLK, and the reset devices are driven by clkg itself. The enable
 architecture, Section 1.2, is not built, so the cell has no EN or VSTBY pin, no level shifter, no
 sleep switch, no synchroniser and no ready flag.
 
-The devices of the cell and their first-cut sizes are listed below.
+The devices of the cell and their first-cut sizes are listed below. The block has since been
+rebuilt on the window core of the sizing study, Section 6, with the sizes of its Section 6.1 and
+the layout of the results page, Section 2. The state columns below describe that block.
 
 .. list-table::
    :header-rows: 1
@@ -169,9 +171,9 @@ signoff/pending that holds the item open is named.
        Section 4, finds the 10 mV decision out of reach at tt_cold, ss_cold and sf_cold for
        every recorded attempt, with a time constant of 77 ns at tt_cold for its recommended
        sizing. The specification's limit of 50 ns stands.
-     - The decide bench misses the 10 mV decision at every corner on the extracted first
-       layout (results, Section 2). Sizing study, Sections 4 and 5 (hand model and core
-       transient). Pending ``phase_sampler:spec:decision_time`` and
+     - The decide bench on the extracted window layout misses the 10 mV decision at tt_cold,
+       ss_cold, sf_cold and fs_cold with 49 or 50 errors in 50 cycles (results, Section 2).
+       Sizing study, Sections 4 and 5 (hand model and core transient). Pending ``phase_sampler:spec:decision_time`` and
        ``phase_sampler:spec:decision_errors``. The core attempts are recorded in the sizing
        study, Section 5.
    * - R2
@@ -179,25 +181,21 @@ signoff/pending that holds the item open is named.
      - In precharge MCLK sits at VGS = 0. At fs 85 C a short MCLK leaks more than a 1 um reset
        can sink, so the latch holds its previous decision and the core draws current through
        precharge.
-     - MCLK is drawn with L = 0.5 um and W = 4 um, widened to keep its on-resistance.
-     - Schematic transient with alternating +10 and -10 mV at fs 85 C
-       (tests/test_schematic.py::test_alternating_decisions[fs-85]), in which every decision
-       has the right sign at the falling edge. It does not measure the latch nodes in precharge
-       or the supply current. The decide and power benches at fs_hot and ff_hot are pending
-       (``phase_sampler:spec:decision_errors``, ``phase_sampler:spec:supply_current``).
+     - MCLK is drawn with L = 0.5 um and W = 2 um, and the reset devices with L = 0.5 um.
+     - The decide bench on the extracted window layout decides every cycle at fs_hot and
+       ff_hot (project row decision_errors_met). The power bench reads 1.85 uA at ff_hot and
+       2.30 uA at fs_hot, over the 2 uA limit (``phase_sampler:spec:supply_current``).
    * - R3
      - high
      - A wide reset couples the falling clkg into san and sap and pulls them below VSS. The
        input pair then conducts in reverse, and small and medium inputs are decided with the
        wrong sign.
-     - Not met. MRL and MRR are 1 um wide and driven by clkg itself. There are no dummies on the
-       opposite phase and no equaliser, so the fix rests on the small reset width alone, and the
-       review of the first layout found that it does not hold on the extracted netlist (F3).
-     - The decide bench runs constant-sign runs at 10 mV, 200 mV and rail to rail in both signs
-       and counts 9 to 28 errors at every corner on the extracted first layout. On the
-       schematic at tt 27 C it counts none, but the offset bench finds the decision inverted near
-       plus and minus 300 mV (six turns over the two ramps instead of two). Pending
-       ``phase_sampler:spec:decision_errors``.
+     - Met where the decision passes. The pMOS pair reaches san and sap only through the
+       window switches, MRL and MRR are 1/0.5 um, and MEQ equalises dl and dr in precharge.
+     - The decide bench's 200 mV, rail-to-rail and stepped cycles make no error at tt, tt_hot,
+       ss_hot, ff_hot and fs_hot on the extracted window layout, and the offset bench finds no
+       extra turn on 40 samples at tt (results, Section 2). Pending
+       ``phase_sampler:spec:decision_errors`` at the other six corners.
    * - R4
      - high
      - The NOR SR latch loads san and sap unequally according to the state it holds. At tt 27 C
@@ -210,7 +208,7 @@ signoff/pending that holds the item open is named.
    * - R5
      - high
      - With logic pMOS at L = 1 um one NOR2 stage at sf -40 C takes longer than the half period.
-     - Built. Every pMOS on the decision path (buffers and SR latch) uses L = 0.35 um, and the
+     - Built. Every pMOS on the decision path (buffers and SR latch) uses L = 0.5 um, and the
        layout generator rejects any pMOS length below 0.35 um. These length checks do not show
        the timing of the failing case.
      - The lengths are checked by tests/test_layout.py::test_pmos_length_limit and by
@@ -257,13 +255,11 @@ signoff/pending that holds the item open is named.
      - The kit's mismatch puts the input-referred offset sigma of an nMOS input pair at mid-rail
        common mode far above the specification's 12 mV. A wider pair breaks kickback and supply
        current.
-     - None yet in the layout, which keeps the nMOS pair of the source. The sizing study,
-       Section 6, recommends a pMOS pair of 6/0.5 um, for which the hand model gives an offset
-       sigma of 10.3 mV at tt 27 C. The schematic and layout move to it in a later issue.
-     - Sizing study, Sections 3 and 4 (model, and gate shifts referred to the input in the core
-       transient). Pending ``phase_sampler:spec:offset_sigma`` and
-       ``phase_sampler:spec:offset_spread``. The core attempts are recorded in the sizing
-       study, Section 5.
+     - Met at tt. The block has the pMOS pair of 8/0.35 um of the sizing study, Section 6, on
+       vlat, which reaches the latch nodes through the window switches.
+     - The offset bench on the extracted window layout gives a sigma of 8.06 mV and a spread of
+       -22.58 to +25.80 mV over 40 samples at tt (results, Section 2), which sign-off now holds.
+       Sizing study, Sections 3 to 6.
    * - R10
      - medium
      - A ramp of plus and minus 150 mV misses many trip points when sigma is near 100 mV, so the
@@ -325,60 +321,63 @@ whole sign-off run of Section 1.
      - The 10 mV decision fails at all 11 corners on the extracted netlist, while the schematic
        resolves it in 36 ns at tt 27 C. san and sap carry 13.8 fF of wiring each, and tau rises
        from 4.7 to about 17 ns.
-     - Not fixed. The first inverters of the buffers are still placed in the logic rows below
-       the core, not beside it, and the extracted netlist gives san and sap the same wiring as
-       the failing case.
-     - Pending ``phase_sampler:spec:decision_time`` and
-       ``phase_sampler:spec:decision_errors``. No test or pending row holds the limit of 3 fF of
-       wiring on each latch node set by kauprim architecture, Section 8.
+     - Partly fixed. san and sap run on twisted local tracks over the core rows, with the
+       buffers beside the core, and carry 6.89 and 6.86 fF of wiring. The terminals of the
+       device cells alone carry 3.10 fF. The 10 mV decision passes at tt (44.6 ns), tt_hot,
+       ss_hot, ff_hot and fs_hot on the extracted netlist.
+     - kauprim.checks.symmetry holds the 3 fF limit, a listed miss in
+       tests/test_symmetry.py (``kauprim:check:latch_node_symmetry``). Project rows
+       decision_time_met and decision_errors_met, and pending
+       ``phase_sampler:spec:decision_time`` and ``phase_sampler:spec:decision_errors``.
    * - F2
      - high
      - clkg (17 fF of wiring, 2 um driver) falls in 31 ns at tt -40 C and stops at 0.38 V and
        0.46 V at ss -40 C and fs -40 C, so evaluation never starts there.
-     - Not fixed. clkg is driven by the first-cut clock inverter (MCKN and MCKP, 2 um each), not
-       sized for the extracted load, and the extracted netlist gives clkg the same wiring as the
-       failing case.
-     - Pending ``phase_sampler:spec:decision_time`` and
-       ``phase_sampler:spec:decision_errors`` at the cold corners. No test checks the fall of
-       clkg on its own.
+     - Partly fixed. MCKN is 4/0.5 um, drawn as two 2 um halves, and clkg carries 18.1 fF of
+       wiring. On the extracted netlist clkg reaches 60 mV of VSS 2.82 ns after CLK at tt 27 C
+       and 1.89 ns at ff 85 C, and takes 3.46 ns at ss -40 C and 10.12 ns at fs -40 C.
+     - tests/test_clkg_edge.py, with ss_cold and fs_cold as listed misses. Pending
+       ``phase_sampler:spec:decision_time`` and ``phase_sampler:spec:decision_errors`` at the
+       cold corners.
    * - F3
      - high
      - The clkg edge drives the latch nodes to -42 mV at tt 27 C, and 200 mV decisions come out
        inverted at 9 of 11 corners (R3 on the extracted netlist).
-     - Not fixed. The reset is that of R3, with 1 um MRL and MRR driven by clkg and neither
-       dummies nor an equaliser.
-     - Pending ``phase_sampler:spec:decision_errors``, whose decide bench must run 10 mV, 200 mV
-       and rail-to-rail inputs in both signs.
+     - Fixed where the decision passes. The reset and equaliser are those of R3, and no 200 mV
+       or rail-to-rail decision is inverted at tt, tt_hot, ss_hot, ff_hot and fs_hot on the
+       extracted netlist.
+     - Project row decision_errors_met, and pending ``phase_sampler:spec:decision_errors`` at
+       the other six corners.
    * - F4
      - high
      - The offset sigma is at least 156 mV over 40 samples, and 30 samples never trip within
        plus and minus 300 mV. Each input device carries 1 nA against 36 to 38 nA per latch half
        at tt 27 C.
-     - Not fixed. The first-cut nMOS input pair at L = 0.15 um is kept, and none of the
-       recorded attempts is made.
-     - Pending ``phase_sampler:spec:offset_sigma`` and ``phase_sampler:spec:offset_spread``.
+     - Fixed at tt. The pMOS pair of R9 gives a sigma of 8.06 mV, a spread of -22.58 to
+       +25.80 mV and no sample without a trip on the extracted netlist.
+     - The offset rows, which sign-off now holds, and the fault half_width_input, which fails
+       offset_spread (-45.63 mV).
    * - F5
      - medium
      - At fs 85 C both latch nodes rise to 0.55 V and both buffers fire. The outputs follow
        reversed inputs while CLK is high at ff and sf 85 C, and the supply current is 2.18 uA.
-     - Not fixed. The latch keeps its first-cut sizes. The schematic transients hold the
-       decision through an input reversal at tt 27 C and give the right sign at fs 85 C, but
-       neither runs on the extracted netlist or at ff and sf 85 C with a reversal.
-     - tests/test_schematic.py::test_decision_holds_through_input_reversal and
-       tests/test_schematic.py::test_alternating_decisions[fs-85] on the schematic. Pending
-       ``phase_sampler:spec:decision_errors``, whose cycles must reverse the inputs while CLK
-       is high, and ``phase_sampler:spec:supply_current``.
+     - Partly fixed. The window switches cut the pair off the latch nodes once a buffer fires,
+       and the reversal cycles pass at ff_hot and fs_hot on the extracted netlist. sf_hot makes
+       10 errors, and the supply is 2.30 uA at fs_hot.
+     - Project row decision_errors_met. Pending ``phase_sampler:spec:decision_errors`` and
+       ``phase_sampler:spec:supply_current``.
    * - F6
      - medium
      - The two crossovers of san/sap and Q/QB sit in different channels, leaving 3.3 aF to
        clkg, 8.3 aF to vlat and 130 to 150 aF to each rail between san and sap. The layout tests
        read the generator's own placement record, so added metal on one side passes.
-     - Not fixed. The crossovers of san and sap sit in the core channels and those of Q and QB
-       in the logic channels, and the extracted netlist shows the same unequal couplings between
-       san and sap as the failing case. The wiring tests still read the placement record. The
-       mirror comparison of the GDS and the extracted symmetry check are not built.
-     - The tests of R8. Pending ``kauprim:check:latch_node_symmetry``. The mirror comparison of
-       the GDS has no pending row.
+     - Partly fixed. san and sap cross once in each core row, taking turns at the met1 side,
+       and every balance comparison of the extracted check passes, the closest being 73.0 aF
+       to VDD against 116.1 aF. The crossovers are not in one channel, and dl/dr and wl/wr
+       cross once each.
+     - tests/test_mirror.py (XOR of the GDS with its mirror image, leaving only the listed
+       crossovers) and tests/test_symmetry.py. Pending ``kauprim:check:latch_node_symmetry``
+       for the wiring limit.
    * - F7
      - medium
      - Removing one p-tap ring or all 108 of its contacts passes sign-off, because another ring
@@ -423,16 +422,14 @@ sets for a part not built yet is given in Section 5.
      - high
      - Inputs that reverse rail to rail while CLK is high overwrite the decision. The case was
        posed for a 4 um pMOS input pair.
-     - Holds on the schematic at tt 27 C in both signs for the nMOS input pair that is built.
-       The output crosses VDD/2 13.2 ns after the start of the rising CLK edge, and the inputs
-       reverse 15 ns after it, only 1.8 ns after the decision. The high latch node then falls
-       to 0.549 V at its lowest before CLK falls, and the high output to 0.563 V. The review of
-       the first layout saw the outputs follow reversed inputs at ff and sf 85 C on the
-       extracted netlist (F5), and no pMOS pair is built.
+     - Holds on the schematic at tt 27 C in both signs for the pMOS window core. The output
+       crosses VDD/2 15.0 ns after the start of the rising CLK edge, just as the inputs reverse,
+       and stays at or above 0.305 V. The high latch node stays above 0.598 V. On the extracted
+       netlist the reversal cycles pass at tt, tt_hot, ss_hot, ff_hot and fs_hot.
      - ``pytest -s tests/test_schematic.py::test_decision_holds_through_input_reversal``, at
        tt 27 C in both signs (inp_high and inn_high), prints the figures of the status column.
-       The decide bench runs four reversal cycles (rule 5.1), which the extracted first layout
-       fails with the rest (``phase_sampler:spec:decision_errors``).
+       The decide bench runs four reversal cycles (rule 5.1), held by the project row
+       decision_errors_met.
    * - 2
      - high
      - CLK keeps running in standby, and the clock inverter alone exceeds the specification's
@@ -446,9 +443,9 @@ sets for a part not built yet is given in Section 5.
      - medium
      - A mismatch sample that never trips reports 0 mV of offset, as the mean of the range ends
        of +600 mV and -600 mV.
-     - Built as rule 5.7 states. 29 of 40 samples at tt on the extracted first layout report
-       the +600 mV range end.
-     - Pending ``phase_sampler:spec:offset_sigma`` and ``phase_sampler:spec:offset_spread``.
+     - Built as rule 5.7 states. Every one of the 40 samples at tt on the extracted window
+       layout trips.
+     - The offset rows, which sign-off now holds.
    * - 4
      - medium
      - VSTBY tied to VDD must work but is never simulated. A level shifter sized for
@@ -578,14 +575,14 @@ failing cases and their figures are that review's. The figures of the state colu
      - high
      - The schematic inverts decisions for 0.25 to 0.40 V at tt, and decide (10 mV, 200 mV, rail
        to rail) passes it.
-     - Fixed in the benches, not in the design. decide steps 10, 20, 50, 100, 150, 200, 250,
+     - Fixed in the benches and in the design. decide steps 10, 20, 50, 100, 150, 200, 250,
        300, 400 and 500 mV and rail to rail in both signs, each after a decision of the other
-       sign, and counts 6 errors on the schematic at tt (250, 300 and 400 mV). offset prints
-       extra_turns, the turns beyond the trip of each ramp, which the project row
-       offset_extra_turns holds at zero. The schematic without mismatch gives 4 at tt.
-     - tests/test_benches.py::test_schematic_decides_every_amplitude, a listed miss, and
-       ::test_offset_counts_turns_beyond_the_trip on stand-ins with inverted bands. Pending
-       ``phase_sampler:spec:decision_errors`` and ``phase_sampler:spec:offset_extra_turns``.
+       sign. offset prints extra_turns, the turns beyond the trip of each ramp, which the
+       project row offset_extra_turns holds at zero. The window core decides every amplitude
+       on the schematic at tt, and the extracted block shows no extra turn on 40 samples.
+     - tests/test_benches.py::test_schematic_decides_every_amplitude and
+       ::test_offset_counts_turns_beyond_the_trip on stand-ins with inverted bands. The project
+       row offset_extra_turns, binding since the window layout met it.
    * - C1
      - medium
      - The guard-ring check's command line is never run on a failing ring, contacts are tested
@@ -618,25 +615,25 @@ failing cases and their figures are that review's. The figures of the state colu
      - The recommended sizing decides within 50 ns without error at 4 of 11 corners, fails
        offset_spread at tt (-36.89 mV), draws 2.23 uA at fs_hot and kicks back 31.6 mV at
        ff_hot.
-     - Not built. The block keeps the first-cut nMOS input pair. Kickback is held by sign-off
-       at every corner, so a core that kicks back more than 20 mV cannot be laid out.
+     - Built as the window core instead (sizing study, Section 6). The extracted block kicks
+       back at most 17.1 mV (fs_hot) and decides at five corners.
      - The core attempts are recorded in the sizing study, Section 5.2. Pending
        ``phase_sampler:spec:decision_time``. The kickback row gates every corner.
    * - S2
      - high
      - A rail-to-rail reversal while CLK is high flips Q wherever a strong input pair sits in
        parallel with the latch.
-     - Not fixed. The first-cut schematic flips Q in the four reversal cycles at ff_hot, sf_hot
-       and fs_hot, and nowhere else.
+     - Fixed where the decision passes. The window switches cut the pair off the latch nodes,
+       and the extracted block holds Q through the reversal cycles at ff_hot and fs_hot.
      - Pending ``phase_sampler:spec:decision_errors``.
    * - S3
      - medium
      - At fs_cold the 1/0.15 um reset nMOS leave sap near 0.45 V at the end of precharge, and
        the 2/0.15 um clock inverter takes 18.7 ns to bring clkg below 0.3 V.
-     - Not fixed. The reset and clock-path nMOS are still at L = 0.15 um, and the schematic
-       misses 49 of 50 decisions at fs_cold.
-     - Pending ``phase_sampler:spec:decision_time`` and ``phase_sampler:spec:decision_errors``.
-       No test checks the fall of clkg on its own.
+     - Not fixed at fs_cold. The reset and clock-path nMOS are at L = 0.5 um, but the extracted
+       block misses every decision at fs_cold, where clkg takes 10.12 ns to reach 60 mV of VSS.
+     - tests/test_clkg_edge.py (fs_cold a listed miss). Pending
+       ``phase_sampler:spec:decision_time`` and ``phase_sampler:spec:decision_errors``.
    * - S4
      - medium
      - Running make in a second clone re-points the machine's installed kauprim to that clone

@@ -56,31 +56,79 @@ offset_extra_turns holds extra_turns at zero on every mismatch sample, because t
 zero hides a band of inverted decisions at large inputs.
 
 ------------------------------------------------------------------
-2. Figures of the first layout
+2. Figures of the window layout
 ------------------------------------------------------------------
 
-The tables below come from one run of .ci/run on a fresh clone of commit 8eb75ae, pinned to two
-cores with taskset -c 0,1, whose signoff run signoff/phase_sampler.toml took 22.2 minutes. The
-figures were taken from its values file by python -m kauprim.results, and a run of the same
-benches and layout on 8 cores gave the same values file. The layout is the first layout, with the
-nMOS input pair and the reset and wiring that the design review found failing (F1 to F3), so the
-decision and offset rows fail at every corner, as that review predicted. Only kickback meets its
-limit at every corner.
+The tables below come from one run of make signoff on the change that built the window core
+and its layout, on 8 cores, taken from its values file by python -m kauprim.results. The block
+is the window core of the sizing study, Section 6, with the sizes of its Section 6.1. Its latch
+nodes carry 6.89 and 6.86 fF of wiring and clkg 18.1 fF. The 10 mV decision passes at tt,
+tt_hot, ss_hot, ff_hot and fs_hot, where the project rows decision_time_met and
+decision_errors_met hold it, and the offset and kickback rows pass wherever the specification
+holds them.
 
 .. include:: results_tables.rst
 
-The supply current has no figure at any corner, because the outputs miss 15 (fs_hot), 19
-(ff_cold) or all 20 of the toggles of the power bench's window. The mean current drawn while
-they are stuck, which the bench prints as i_untoggled_ua, is 0.058 uA at fs_cold to 2.17 uA at
-fs_hot, and 0.478 uA at tt.
+The supply row has no column, because signoff writes no value for a row that has none at some
+corner. The power bench gives 1.118 uA at tt, 1.369 uA at tt_hot, 1.157 uA at ss_hot and
+1.852 uA at ff_hot, which supply_current_met holds, and 2.298 uA at fs_hot, over the 2 uA limit
+(build/signoff/phase_sampler/spec/power/fs_hot/run.log of the same run). At the six corners
+where the decision fails, Q and QB miss all 20 toggles while 0.028 uA (sf_cold) to 1.04 uA
+(sf_hot) is drawn. Every one of the 40 offset samples trips (unresolved = 0).
 
-The offset rows count 29 of the 40 samples at the +600 mV range end: 17 samples find no trip
-on either ramp, and 12 find one on a single ramp or two trips more than a coarse step apart.
-The other 11 samples trip between 479 and 587 mV from zero. 13 samples show extra turns (12 with
-two and one with one). On the schematic at tt 27 C without mismatch the same bench gives 0 mV
-with 0.59 mV of hysteresis and four extra turns, because the decision inverts near plus and
-minus 300 mV, and the decide bench counts 6 errors at 250, 300 and 400 mV in both signs
-(signoff sim --schematic at tt).
+The missed corners fail for two reasons. At the cold corners the latch regenerates too slowly
+at 0.6 V (sizing study, Section 5.4), and at ff_cold and sf_hot the wiring of the decision path
+and the junctions of the device cells add about 15 ns to the decision (sizing study, Section
+6.1). The area is 1157 um2 against the stretch row's 400 um2, because each device sits in one
+of four mirrored rows, each in its own guard ring, with channels for its wiring.
+
+The table below compares the window layout with the first layout, whose figures came from a
+run of .ci/run on a fresh clone of commit 8eb75ae.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 26 26 26
+
+   * - Figure
+     - First layout
+     - Window layout
+     - Limit
+   * - decision_time, corners met
+     - none (100 ns at all 11)
+     - 5, from 20.3 ns (ff_hot) to 45.5 ns (ss_hot)
+     - 50 ns
+   * - decision_errors
+     - 12 (ff_hot) to 50
+     - 0 at 5 corners, 10 to 50 at 6
+     - 0
+   * - offset_sigma at tt
+     - 435.5 mV
+     - 8.063 mV
+     - 12 mV
+   * - offset_spread at tt
+     - -908.2 to +1705 mV
+     - -22.58 to +25.80 mV
+     - -36 to +36 mV
+   * - offset_extra_turns at tt
+     - 0 to 2
+     - 0
+     - 0
+   * - supply_current, corners met
+     - none
+     - 4, from 1.118 to 1.852 uA
+     - 2 uA
+   * - kickback, worst corner
+     - 1.186 mV (ff_hot)
+     - 17.09 mV (fs_hot)
+     - 20 mV
+   * - area
+     - 707.2 um2
+     - 1157 um2
+     - 400 um2 (stretch)
+   * - wiring on san and sap
+     - 13.79 and 13.80 fF
+     - 6.889 and 6.857 fF
+     - 3 fF
 
 ------------------------------------------------------------------
 3. Second calculations
@@ -106,9 +154,9 @@ schematic or on a stand-in with a known answer at tt 27 C. The results below wer
      - crossings of the buffer and output waveforms written by the same run, in numpy, cycle
        by cycle
      - the time and verdict of each of the 50 cycles
-     - the 44 decided cycles within 0.1 ns, 6 errors in the same cycles
+     - all 50 cycles decided, within 0.1 ns (24.439 ns worst), and no error
    * - decide
-     - 22 fF more on Q and QB, first 28 cycles, on the schematic
+     - 22 fF more on Q and QB, first 28 cycles, on first_sampler, the first top level
      - 47.6 ns, 0 errors (review B1)
      - 47.55 ns, 0 errors
    * - decide
@@ -142,8 +190,10 @@ schematic or on a stand-in with a known answer at tt 27 C. The results below wer
 ------------------------------------------------------------------
 
 The half_width_input patch draws and netlists MINP at half the width of MINN, and is entered
-twice, against offset_sigma and against decision_errors. The clock_device_shrunk patch shrinks
-MCLK from 4/0.5 um to 0.84/0.75 um, the first size tried on the schematic whose ss_hot decision
-misses the half period (0.84/0.5 um still decides in 41.2 ns, against 38.2 ns for 4/0.5 um).
-All three rows already fail on the clean extracted layout, so signoff reports that these faults
-can catch nothing, and they stay pending until the rows pass.
+twice, against offset_spread and against decision_errors_met. A half-width input device is a
+systematic offset, which the mean in offset_spread sees (-45.63 mV at tt) and the sigma in
+offset_sigma does not (9.93 mV), so the offset entry names offset_spread. On the extracted
+netlist it also makes 9 errors at fs_hot. The clock_device_shrunk patch shrinks MCLK from
+2/0.5 um to 0.84/0.75 um, which makes 32 errors at ss_hot, against decision_time_met. The
+figures are from signoff sim on copies with each patch applied. signoff's faults check of the
+run of Section 2 catches all six faults, the three layout faults included.

@@ -101,7 +101,7 @@ settles just above VDD/2 after 26.4 ns. The comparison is run by
 test_latch_time_within_factor_of_two in tests/test_sizing.py.
 
 test_latch_time_against_hand_calculation compares one point with a hand calculation written out
-in the test. At tt 27 C the present schematic balances near 0.444 V, where 40.3 nA in each half
+in the test. At tt 27 C the first schematic balances near 0.444 V, where 40.3 nA in each half
 gives a net Gm_latch of 1.76 uS. Against 5.67 fF of gates, buffer input and overlaps this gives
 τ = 3.23 ns, and a 10 mV input gives t_latch = 26.1 ns. The model gives 4.18 ns and 32.8 ns, because it adds the buffer's
 gate-drain gain and the channel share of the linear-region gate-drain capacitance. The test
@@ -276,7 +276,7 @@ because an input device holds the losing node up.
    * - Attempt
      - Outcome
    * - baseline
-     - The present schematic. At vcm = VDD/2 the 1 um nMOS input carries 37 times less than the
+     - The first schematic. At vcm = VDD/2 the 1 um nMOS input carries 37 times less than the
        latch nMOS, so the offset is far beyond the input range at every corner (review R9,
        hazard H2), and the cold decision fails.
    * - nmos_long
@@ -511,9 +511,10 @@ at tt, where the specification holds them.
 The recommended core is window_logic: the pMOS pair on vlat with its drains switched off the
 latch nodes by the opposite buffer, the equaliser MEQ on the inner nodes, and the reset, clock
 path and logic at L = 0.5 um. Its devices are listed below. The core is drawn in xschem as
-window_core, tap_buffer and sr_latch under window_sampler, which tests/test_window_schematic.py
-compares device by device with the window_logic netlist. The layout issue carries these cells
-into the block's schematic and layout.
+window_core, tap_buffer and sr_latch under phase_sampler, which tests/test_window_schematic.py
+compares device by device with the window_logic netlist. The block's schematic and layout are
+built from these cells, with four devices widened for the load of the extracted layout
+(Section 6.1).
 
 .. list-table::
    :header-rows: 1
@@ -561,8 +562,82 @@ into the block's schematic and layout.
      - the nMOS pull the opposite output down at fs_cold
 
 The decision at tt_cold, ss_cold and sf_cold and the stretch rows remain out of reach (Section
-5.4) and stay in signoff/pending. The fs_cold decision has 8.1 ns of margin on the schematic,
-and the extracted latch-node wiring of the layout will take part of it.
+5.4) and stay in signoff/pending. The fs_cold decision had 8.1 ns of margin on the schematic,
+and the extracted layout misses it (Section 6.1).
+
+6.1 Sizes for the extracted layout
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The block's schematic takes window_logic's sizes with the four changes listed below. Each was
+made to meet the benches on the extracted netlist, which gives each latch node 6.9 fF of wiring,
+san_mid and sap_mid 6.3 fF, dl and dr 7.9 fF, Q and QB 8.1 fF and clkg 18.1 fF (signoff extract of
+the window layout). The changes are the ones that tests/test_window_schematic.py lists.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 26 16 16 42
+
+   * - Device
+     - window_logic
+     - Block
+     - Reason
+   * - MCKN
+     - 2 / 0.5
+     - 4 / 0.5
+     - clkg reaches 60 mV of VSS 2.82 ns after CLK at tt 27 C on the extracted netlist
+   * - MCLK
+     - 1 / 0.5
+     - 2 / 0.5
+     - a faster vlat edge for the wired latch nodes
+   * - buffer MP2
+     - 1 / 0.5
+     - 2 / 0.5
+     - san_buf rises faster into its wiring and the SR latch
+   * - SR latch pMOS
+     - 1 / 0.5
+     - 2 / 0.5
+     - the stacked pMOS raise Q or QB faster into 8.1 fF of wiring and the 5 fF load
+
+The decide bench on the extracted netlist (signoff sim decide, all 11 corners) gave the figures
+below while the sizes and the floorplan were changed. An earlier floorplan carried 16.7 fF on
+san_mid and sap_mid. None of the intermediate layouts is kept in the repository.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 44 14 42
+
+   * - Layout and sizes
+     - tt
+     - Corners that decide
+   * - first window floorplan, window_logic sizes with MCKN 4 um
+     - 20 errors
+     - tt_hot, ff_hot
+   * - latch nodes on local tracks, window_logic sizes with MCKN 4 um
+     - 18 errors
+     - tt_hot, ff_hot, fs_hot
+   * - the same, MCLK 2 um
+     - 10 errors
+     - tt_hot, ff_hot, fs_hot
+   * - the same, MCLK, MP2 and SR latch pMOS 2 um
+     - 48.7 ns
+     - tt, tt_hot, ff_hot, fs_hot
+   * - block layout with the second buffer inverter in the core rows, block sizes
+     - 44.6 ns
+     - tt, tt_hot, ss_hot, ff_hot, fs_hot
+
+On the schematic the block decides at tt in 24.4 ns and at seven of window_logic's eight
+corners. At fs_cold it makes 4 errors (signoff sim --schematic decide). Its
+schematic kickback is 33.9 mV at fs_hot and 29.5 mV at ff_hot, over the 20 mV limit, while the
+extracted netlist gives 17.1 mV and 15.7 mV, because the wiring on clkg and vlat slows the vlat
+edge that couples into the inputs. Only the extracted figures are signed off.
+
+The schematic figures of this study carry no junction capacitance. The netlists are written
+with xschem's LVS format, which leaves out the ad, as, pd and ps that the kit's symbols compute,
+so every drain and source has zero junction area in ngspice. A probe that added the extracted
+junction areas to the block's schematic with window_logic's MCLK moved the decision at tt from
+31.0 to 37.6 ns and gave 10 errors at fs_cold. Every schematic figure of Sections 4 to 6 is
+therefore optimistic by the junction capacitance. The probe and the capacitance-injection probes
+behind the reasons above were run from a script that was not committed.
 
 ------------------------------------------------------------------
 7. Input-pair width
@@ -573,14 +648,14 @@ Frequency-to-Digital Conversion for Ultra-Low-Voltage VCO-Based ADCs", Section I
 the complement of its Fig. 5(a). The clock device is the sampler's pMOS MCLK on clkg, a pMOS input
 pair sits in series between vlat and the latch pMOS, and reset nMOS clear san, sap and the two
 stack nodes (tl, tr) while clkg is high. Its latch nodes therefore start low like those of
-phase_sampler, so the same clock inverter, buffers and NOR SR latch follow it. Its latch, clock
-and reset devices have the sizes of phase_sampler. It is a comparison design and is never signed
-off.
+first_sampler, the first top level, so the same clock inverter, buffers and NOR SR latch follow
+it. Its latch, clock and reset devices have the sizes of first_sampler. It is a comparison design
+and is never signed off.
 
 python -m kauprim.width_study takes each sampler's netlist as xschem writes it and changes only
 MINP and MINN. The three designs of the sweep are listed below. Each pair is at the kit's minimum
 length for its polarity, as the source sweeps minimum-length devices, and every other device is
-that of the present schematic.
+that of the first schematic.
 
 .. list-table::
    :header-rows: 1

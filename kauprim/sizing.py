@@ -31,7 +31,7 @@ class SizingError(ValueError):
 class Sizing:
     """Widths and lengths in um of the core and of the buffer input that loads each latch node.
 
-    The defaults are the present schematic. input_pair selects the polarity of MINP and
+    The defaults are the first schematic (sampler_core). input_pair selects the polarity of MINP and
     MINN, and wire_ff is the wiring capacitance on each latch node.
     """
     input_pair: str = "nmos"
@@ -90,7 +90,7 @@ class Sizing:
         ]
 
 
-# Logic that loads the decision path, from the schematics (W, L in um)
+# Logic that loads the decision path, from the first schematics (W, L in um)
 CLOCK_INVERTER_N = (2.0, 0.15)
 CLOCK_INVERTER_P = (2.0, 0.35)
 SR_LATCH_N       = (1.0, 0.15)

@@ -40,9 +40,9 @@ class Design:
 DESIGNS = {
     "strongarm":     Design("strongarm_sampler", "pmos", 0.35,
                             "StrongARM, pMOS pair in series with the latch"),
-    "modified_nmos": Design("phase_sampler", "nmos", 0.15,
+    "modified_nmos": Design("first_sampler", "nmos", 0.15,
                             "modified sampler, nMOS pair beside the latch nMOS"),
-    "modified_pmos": Design("phase_sampler", "pmos", 0.35,
+    "modified_pmos": Design("first_sampler", "pmos", 0.35,
                             "modified sampler, pMOS pair beside the latch pMOS"),
 }
 
@@ -114,7 +114,7 @@ CARD = re.compile(r"^(XMIN[PN]) (\S+) (\S+) (\S+) (\S+) sky130_fd_pr__(\w+)(.*)$
 
 
 def input_pair(netlist, design, width):
-    """The netlist with MINP and MINN resized, and for the pMOS pair of phase_sampler moved.
+    """The netlist with MINP and MINN resized, and for the pMOS pair of first_sampler moved.
 
     Beside the latch pMOS the pair takes vlat as source and VDD as bulk, with its
     drains on san and sap as before.
@@ -127,7 +127,7 @@ def input_pair(netlist, design, width):
         match = CARD.match(line)
         if match:
             name, drain, gate, source, bulk, _, _ = match.groups()
-            if design.cell == "phase_sampler":
+            if design.cell == "first_sampler":
                 source, bulk = ("VSS", "VSS") if design.pair == "nmos" else ("vlat", "VDD")
             line = (f"{name} {drain} {gate} {source} {bulk} sky130_fd_pr__{kind} "
                     f"L={design.length:g} W={width:g} nf=1 m=1")
@@ -310,7 +310,7 @@ def trend(points):
 def model_decision(name, width, dv, devices=None):
     """Decision time in ns of the modified sampler from kauprim.sizing, at tt 27 C."""
     design = DESIGNS[name]
-    if design.cell != "phase_sampler":
+    if design.cell != "first_sampler":
         raise StudyError(f"the hand model covers the modified sampler only, not {name}")
     devices = read_devices() if devices is None else devices
     sizing = Sizing(input_pair=design.pair, w_in=width, l_in=design.length)
@@ -341,7 +341,7 @@ def model_table(points, devices=None):
     header = ["Design", "W um", "dv mV", "Sweep ns", "Model ns", "Ratio"]
     rows = []
     for point in points:
-        if point.width != COMPARED_WIDTH or DESIGNS[point.design].cell != "phase_sampler":
+        if point.width != COMPARED_WIDTH or DESIGNS[point.design].cell != "first_sampler":
             continue
         model = model_decision(point.design, point.width, point.dv, devices)
         ratio = "n/a" if point.t_decide_ns is None else f"{model / point.t_decide_ns:.3g}"

@@ -13,6 +13,7 @@ from conftest import ROOT, make
 
 BENCHES   = ROOT / "benches"
 SAMPLER   = ROOT / "build" / "netlist" / "phase_sampler.spice"
+FIRST     = ROOT / "build" / "netlist" / "first_sampler.spice"
 VDD       = 0.6
 TCLK_NS   = 100
 SHIFT_MV  = 10
@@ -138,6 +139,18 @@ CYCLE  = re.compile(r"^cycle (\d+): (\S+) ns, wrong (\S+)$", re.MULTILINE)
 FIRST_PART = [("while k lt 51", "while k lt 29"), ("{52 * tclk}", "{30 * tclk}")]
 
 
+
+def first_sampler():
+    """The first top level under the name phase_sampler, so the bench probes its nodes.
+
+    The edge cases are timed on it, because its slowest 10 mV decisions fall near 45 ns
+    at tt 27 C.
+    """
+    text = FIRST.read_text()
+    assert ".subckt first_sampler " in text
+    return text.replace(".subckt first_sampler ", ".subckt phase_sampler ")
+
+
 def loaded(extra_ff):
     return ("cq  q  0 5f\ncqb qb 0 5f", f"cq  q  0 {5 + extra_ff}f\ncqb qb 0 {5 + extra_ff}f")
 
@@ -209,8 +222,6 @@ def test_decision_time_against_the_waveform(schematic_decide):
     assert figures["errors"] == errors
 
 
-@pytest.mark.xfail(strict=True, reason="the schematic decides 250, 300 and 400 mV with the "
-                   "wrong sign at tt 27 C (cycles 41 to 46), so the bench counts 6 errors")
 def test_schematic_decides_every_amplitude(schematic_decide):
     figures, printed, _ = schematic_decide
     assert [k for k, (_, wrong) in printed.items() if wrong] == []
@@ -219,7 +230,7 @@ def test_schematic_decides_every_amplitude(schematic_decide):
 
 def test_decision_just_before_the_falling_edge_counts(netlists, tmp_path):
     # 22 fF more on Q and QB delays the outputs to about 47.6 ns, correct at the edge
-    text = deck("decide", replace=[loaded(22), *FIRST_PART])
+    text = deck("decide", cell=first_sampler(), replace=[loaded(22), *FIRST_PART])
     figures = spice.run(text, tmp_path / "decide", TIMEOUT_S, figures=("t_decide_ns", "errors"))
     print(f"\n27 fF on Q and QB: t_decide_ns = {figures['t_decide_ns']:.3f}")
     assert figures["t_decide_ns"] == pytest.approx(47.6, abs=0.5)
@@ -228,7 +239,7 @@ def test_decision_just_before_the_falling_edge_counts(netlists, tmp_path):
 
 def test_decision_past_the_falling_edge_is_missed(netlists, tmp_path):
     # 28 fF more pushes the slowest outputs about half a nanosecond past the edge
-    text = deck("decide", replace=[loaded(28), *FIRST_PART])
+    text = deck("decide", cell=first_sampler(), replace=[loaded(28), *FIRST_PART])
     figures = spice.run(text, tmp_path / "decide", TIMEOUT_S, figures=("t_decide_ns", "errors"))
     print(f"\n33 fF on Q and QB: t_decide_ns = {figures['t_decide_ns']:.3f}, "
           f"errors = {figures['errors']:.0f}")

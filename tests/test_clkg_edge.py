@@ -31,20 +31,16 @@ class EdgeMissed(AssertionError):
     """clkg is not within the band of VSS by the end of the window."""
 
 
-# The corners of the check, and the figures of the first layout where it misses. At tt
-# the layout's two 1 um MCKN devices carry 0.71 times the current of the schematic's one
-# 2 um device, and 17 fF of wiring sits on clkg.
+# The corners of the check, and the figures of the window layout where it misses. MCKN
+# is drawn as two 2 um halves, and 18 fF of wiring sits on clkg.
 #   name       process  temp  res/cap  missed
 CORNERS = [
-    ("tt",      "tt",   27,  None,
-     "t_clkg_ns = 9.10 and v_clkg_mv = 422.9 on the extracted first layout"),
+    ("tt",      "tt",   27,  None,    None),
     ("ss_cold", "ss",  -40,  "high",
-     "t_clkg_ns = 49.04 and v_clkg_mv = 639.0 on the extracted first layout, so clkg never "
-     "comes within 60 mV of VSS while CLK is high"),
+     "t_clkg_ns = 3.46 and v_clkg_mv = 92.0 on the extracted window layout"),
     ("fs_cold", "fs",  -40,  None,
-     "t_clkg_ns = 49.04 and v_clkg_mv = 642.2 on the extracted first layout, so clkg never "
-     "comes within 60 mV of VSS while CLK is high"),
-    ("ff_hot",  "ff",   85,  "low",  None),
+     "t_clkg_ns = 10.12 and v_clkg_mv = 502.2 on the extracted window layout"),
+    ("ff_hot",  "ff",   85,  "low",   None),
 ]
 
 

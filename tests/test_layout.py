@@ -325,12 +325,12 @@ def test_drawn_pmos_lengths(sampler_gds):
     gates = region(top, "poly") & region(top, "diff")
     nwell = region(top, "nwell")
     pmos, nmos = gates & nwell, gates - nwell
-    assert (pmos.count(), nmos.count()) == (16, 18)
+    assert (pmos.count(), nmos.count()) == (22, 20)
 
     # poly runs vertically in every device cell, so the gate length is the x extent
     lengths = sorted({gate.bbox().width() for gate in pmos.each()})
     assert lengths[0] >= 350, lengths
-    assert {gate.bbox().width() for gate in nmos.each()} == {150}
+    assert {gate.bbox().width() for gate in nmos.each()} == {500}
 
 
 def test_mirror_nets_take_mirrored_tracks(sampler_record):
@@ -343,6 +343,10 @@ def test_mirror_nets_take_mirrored_tracks(sampler_record):
             assert (track["left"], track["right"]) == (partner["right"], partner["left"])
 
 
+# dl and dr cross only in core_n, and wl and wr only in core_p, so they cannot take turns
+TWISTED_ONCE = {"dl", "dr", "wl", "wr"}
+
+
 def test_twisted_pairs_take_turns_at_the_crossover(sampler_record):
     steps = {}
     for channel in sampler_record["channels"]:
@@ -352,8 +356,10 @@ def test_twisted_pairs_take_turns_at_the_crossover(sampler_record):
                 steps.setdefault(net, 0)
                 steps[net] += (track["right"] - track["left"]) * away > 0
     assert {"san", "sap", "Q", "QB"} <= set(steps)
+    assert set(steps) >= TWISTED_ONCE
     for net, count in steps.items():
-        assert count == steps[sampler.MIRROR[net]], net
+        if net not in TWISTED_ONCE:
+            assert count == steps[sampler.MIRROR[net]], net
 
 
 def test_twist_needs_room_at_the_axis():
@@ -418,7 +424,7 @@ def test_row_width_must_centre_on_the_grid():
         cells[size] = (layout.create_cell(size.name),
                        Terminals(outline, outline, outline, outline, outline))
         placements.append(sampler.Placement(name, size, "VSS", "VSS", "VSS", name == "right"))
-    with pytest.raises(LayoutError, match="row probe is 3505 nm wide"):
+    with pytest.raises(LayoutError, match=f"row probe is {2005 + sampler.AXIS_GAP} nm wide"):
         sampler.draw_row(top, cells, "probe", "VSS", placements, 0, {}, {}, {})
 
 

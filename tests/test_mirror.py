@@ -16,8 +16,8 @@ NAMES = {pair: name for name, pair in LAYERS.items()}
 SHOWN = 3
 
 # Port texts and pin boxes of met1 to met3 are left out. A text has no area, and the
-# labels of a mirrored pair of trunks sit on one trunk only (VDD at x = -4900, VSS at
-# x = -5600), so these layers are not mirror images by design.
+# labels of a mirrored pair of trunks sit on one trunk only (VDD at x = -7000, VSS at
+# x = -7700), so these layers are not mirror images by design.
 EXCLUDED = sorted(pair for metal in LABELS.values() for pair in metal)
 
 # ------------------------------------------------------------------
@@ -31,37 +31,53 @@ EXCLUDED = sorted(pair for metal in LABELS.values() for pair in metal)
 # `PYTHONPATH=. python3 tests/test_mirror.py`, and each is checked against draw_track by
 # test_crossover_table_is_drawn_by_draw_track.
 CROSSOVERS = [
+    # core_p above, wl and wr
+    ("met1",   290,  -7065,   550,  -7035),
+    ("met1",   290,  -6745,   550,  -6145),
+    ("via1",   345,  -6980,   495,  -6830),
+    ("via1",   345,  -6380,   495,  -6230),
+    ("met2",   100,  -7055,   260,  -6755),
+    ("met2",   100,  -6455,   260,  -6155),
+
     # core_p above, san and sap
-    ("met1",   290,  -1665,   550,  -1635),
-    ("met1",   290,  -1345,   550,   -745),
-    ("via1",   345,  -1580,   495,  -1430),
-    ("via1",   345,   -980,   495,   -830),
-    ("met2",   100,  -1655,   260,  -1355),
-    ("met2",   100,  -1055,   260,   -755),
+    ("met1",   290, -10410,   550, -10380),
+    ("met1",   290, -10090,   550,  -9490),
+    ("via1",   345, -10325,   495, -10175),
+    ("via1",   345,  -9725,   495,  -9575),
+    ("met2",   100, -10400,   260, -10100),
+    ("met2",   100,  -9800,   260,  -9500),
+
+    # core_n above, dl and dr
+    ("met1",   290, -16890,   550, -16860),
+    ("met1",   290, -16570,   550, -15970),
+    ("via1",   345, -16805,   495, -16655),
+    ("via1",   345, -16205,   495, -16055),
+    ("met2",   100, -16880,   260, -16580),
+    ("met2",   100, -16280,   260, -15980),
 
     # core_n above, san and sap
-    ("met1",   290, -11390,   550, -11360),
-    ("met1",   290, -11070,   550, -10470),
-    ("via1",   345, -11305,   495, -11155),
-    ("via1",   345, -10705,   495, -10555),
-    ("met2",   100, -11380,   260, -11080),
-    ("met2",   100, -10780,   260, -10480),
+    ("met1",   290, -20395,   550, -20365),
+    ("met1",   290, -20075,   550, -18275),
+    ("via1",   345, -20310,   495, -20160),
+    ("via1",   345, -18510,   495, -18360),
+    ("met2",   100, -20385,   260, -20085),
+    ("met2",   100, -18585,   260, -18285),
 
-    # logic_n above, Q and QB
-    ("met1",   290, -20540,   550, -20510),
-    ("met1",   290, -20220,   550, -19620),
-    ("via1",   345, -20455,   495, -20305),
-    ("via1",   345, -19855,   495, -19705),
-    ("met2",   100, -20530,   260, -20230),
-    ("met2",   100, -19930,   260, -19630),
+    # logic_n below, Q and QB
+    ("met1",   290, -30680,   550, -30080),
+    ("met1",   290, -29790,   550, -29760),
+    ("via1",   345, -30595,   495, -30445),
+    ("via1",   345, -29995,   495, -29845),
+    ("met2",   100, -30670,   260, -30370),
+    ("met2",   100, -30070,   260, -29770),
 
-    # logic_p above, Q and QB
-    ("met1",   290, -30290,   550, -30260),
-    ("met1",   290, -29970,   550, -29370),
-    ("via1",   345, -30205,   495, -30055),
-    ("via1",   345, -29605,   495, -29455),
-    ("met2",   100, -30280,   260, -29980),
-    ("met2",   100, -29680,   260, -29380),
+    # logic_p below, Q and QB
+    ("met1",   290, -39305,   550, -38705),
+    ("met1",   290, -38415,   550, -38385),
+    ("via1",   345, -39220,   495, -39070),
+    ("via1",   345, -38620,   495, -38470),
+    ("met2",   100, -39295,   260, -38995),
+    ("met2",   100, -38695,   260, -38395),
 ]
 
 # ------------------------------------------------------------------
@@ -213,7 +229,7 @@ def planted(sampler_gds, tmp_path, change):
 
 
 def test_extra_shape_on_one_side_fails(sampler_gds, tmp_path):
-    stray = db.Box(-3250, -15000, -3050, -14800)
+    stray = db.Box(-3250, -1000, -3050, -800)
 
     def add_stray(layout, top):
         shapes = top.shapes(layout.layer(*LAYERS["met1"]))

@@ -9,7 +9,8 @@ from kauprim import spice
 from conftest import ROOT, make
 
 NETLIST = ROOT / "build" / "netlist"
-CELLS   = ("sampler_core", "buffer", "nor_sr_latch", "phase_sampler", "strongarm_sampler")
+CELLS   = ("sampler_core", "buffer", "nor_sr_latch", "first_sampler", "strongarm_sampler",
+           "window_core", "tap_buffer", "sr_latch", "phase_sampler")
 
 # ------------------------------------------------------------------
 # Reference tables
@@ -19,8 +20,12 @@ PINS = {
     "sampler_core":  "clkg INP INN san sap VDD VSS",
     "buffer":        "A Y VDD VSS",
     "nor_sr_latch":  "S R QL QLB VDD VSS",
+    "first_sampler": "CLK INP INN Q QB VDD VSS",
     "phase_sampler": "CLK INP INN Q QB VDD VSS",
     "strongarm_sampler": "CLK INP INN Q QB VDD VSS",
+    "window_core":   "clkg INP INN san sap san_mid sap_mid VDD VSS",
+    "tap_buffer":    "A mid Y VDD VSS",
+    "sr_latch":      "S R QL QLB VDD VSS",
 }
 
 # name, kind, drain, gate, source, bulk, W um, L um
@@ -52,9 +57,13 @@ DEVICES = {
         ("MPB1", "pfet", "pb",   "S",    "VDD",  "VDD", 1,    0.35),
         ("MPB2", "pfet", "QLB",  "QL",   "pb",   "VDD", 1,    0.35),
     ],
-    "phase_sampler": [
+    "first_sampler": [
         ("MCKN", "nfet", "clkg", "CLK",  "VSS",  "VSS", 2,    0.15),
         ("MCKP", "pfet", "clkg", "CLK",  "VDD",  "VDD", 2,    0.35),
+    ],
+    "phase_sampler": [
+        ("MCKN", "nfet", "clkg", "CLK",  "VSS",  "VSS", 4,    0.5),
+        ("MCKP", "pfet", "clkg", "CLK",  "VDD",  "VDD", 1,    0.5),
     ],
     "strongarm_sampler": [
         ("MCKN", "nfet", "clkg", "CLK",  "VSS",  "VSS", 2,    0.15),
@@ -71,6 +80,40 @@ DEVICES = {
         ("MTL",  "nfet", "tl",   "clkg", "VSS",  "VSS", 1,    0.15),
         ("MTR",  "nfet", "tr",   "clkg", "VSS",  "VSS", 1,    0.15),
     ],
+    "window_core": [
+        ("MCLK", "pfet", "vlat", "clkg",    "VDD",  "VDD", 2,    0.5),
+        ("MPL",  "pfet", "san",  "sap",     "vlat", "VDD", 0.42, 1),
+        ("MPR",  "pfet", "sap",  "san",     "vlat", "VDD", 0.42, 1),
+        ("MNL",  "nfet", "san",  "sap",     "VSS",  "VSS", 2,    0.5),
+        ("MNR",  "nfet", "sap",  "san",     "VSS",  "VSS", 2,    0.5),
+        ("MINP", "pfet", "dl",   "INP",     "vlat", "VDD", 8,    0.35),
+        ("MINN", "pfet", "dr",   "INN",     "vlat", "VDD", 8,    0.35),
+        ("MSWL", "pfet", "san",  "wl",      "dl",   "VDD", 2,    0.35),
+        ("MSWR", "pfet", "sap",  "wr",      "dr",   "VDD", 2,    0.35),
+        ("MRL",  "nfet", "san",  "clkg",    "VSS",  "VSS", 1,    0.5),
+        ("MRR",  "nfet", "sap",  "clkg",    "VSS",  "VSS", 1,    0.5),
+        ("MEQ",  "nfet", "dl",   "clkg",    "dr",   "VSS", 1,    0.5),
+        ("MWLP", "pfet", "wl",   "sap_mid", "VDD",  "VDD", 0.42, 0.5),
+        ("MWLN", "nfet", "wl",   "sap_mid", "VSS",  "VSS", 0.42, 0.5),
+        ("MWRP", "pfet", "wr",   "san_mid", "VDD",  "VDD", 0.42, 0.5),
+        ("MWRN", "nfet", "wr",   "san_mid", "VSS",  "VSS", 0.42, 0.5),
+    ],
+    "tap_buffer": [
+        ("MP1",  "pfet", "mid",  "A",    "VDD",  "VDD", 0.42, 0.5),
+        ("MN1",  "nfet", "mid",  "A",    "VSS",  "VSS", 2,    0.5),
+        ("MP2",  "pfet", "Y",    "mid",  "VDD",  "VDD", 2,    0.5),
+        ("MN2",  "nfet", "Y",    "mid",  "VSS",  "VSS", 1,    0.5),
+    ],
+    "sr_latch": [
+        ("MPA1", "pfet", "pa",   "R",    "VDD",  "VDD", 2,    0.5),
+        ("MPA2", "pfet", "QL",   "QLB",  "pa",   "VDD", 2,    0.5),
+        ("MNA1", "nfet", "QL",   "R",    "VSS",  "VSS", 2,    0.5),
+        ("MNA2", "nfet", "QL",   "QLB",  "VSS",  "VSS", 2,    0.5),
+        ("MPB1", "pfet", "pb",   "S",    "VDD",  "VDD", 2,    0.5),
+        ("MPB2", "pfet", "QLB",  "QL",   "pb",   "VDD", 2,    0.5),
+        ("MNB1", "nfet", "QLB",  "S",    "VSS",  "VSS", 2,    0.5),
+        ("MNB2", "nfet", "QLB",  "QL",   "VSS",  "VSS", 2,    0.5),
+    ],
 }
 
 # name, cell, nodes in pin order, for each top level
@@ -80,7 +123,12 @@ BUFFERS = [
     ("xsr",   "nor_sr_latch", "sap_buf san_buf Q QB VDD VSS"),
 ]
 INSTANCES = {
-    "phase_sampler":     [("xcore", "sampler_core", "clkg INP INN san sap VDD VSS"), *BUFFERS],
+    "first_sampler":     [("xcore", "sampler_core", "clkg INP INN san sap VDD VSS"), *BUFFERS],
+    "phase_sampler":     [("xcore", "window_core",
+                           "clkg INP INN san sap san_mid sap_mid VDD VSS"),
+                          ("xbufl", "tap_buffer", "san san_mid san_buf VDD VSS"),
+                          ("xbufr", "tap_buffer", "sap sap_mid sap_buf VDD VSS"),
+                          ("xsr",   "sr_latch",   "sap_buf san_buf Q QB VDD VSS")],
     "strongarm_sampler": BUFFERS,
 }
 

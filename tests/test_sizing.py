@@ -138,7 +138,7 @@ def test_default_sizing_is_the_schematic():
     assert found == expected
 
     logic = {name: (width, length) for name, _, _, _, _, _, width, length
-             in SCHEMATIC["buffer"] + SCHEMATIC["nor_sr_latch"] + SCHEMATIC["phase_sampler"]}
+             in SCHEMATIC["buffer"] + SCHEMATIC["nor_sr_latch"] + SCHEMATIC["first_sampler"]}
     assert (Sizing().w_buffer_n, Sizing().l_buffer_n) == logic["MN1"]
     assert (Sizing().w_buffer_p, Sizing().l_buffer_p) == logic["MP1"]
     assert sizing.SR_LATCH_N == logic["MNA1"] and sizing.SR_LATCH_P == logic["MPA1"]
@@ -207,7 +207,7 @@ def test_latch_time_within_factor_of_two(tt, transients, pair, width, dv):
 # ------------------------------------------------------------------
 
 def test_latch_time_against_hand_calculation(tt):
-    # Both latch nodes of the present schematic balance near 0.444 V, where the 1 um
+    # Both latch nodes of the first schematic balance near 0.444 V, where the 1 um
     # nMOS and the 2 um pMOS carry the same current. Values per um from the fixture's
     # tt rows: nfet L 0.15 W 1 (n 1.536, ihalf 0.854 nA, dibl 1.583/V, cgg 0.849 fF,
     # cgd 0.250 fF), pfet L 0.35 W 2 (n 1.792, dibl 1.622/V, cgg 1.023 fF, cgd 0.033 fF)

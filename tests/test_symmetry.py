@@ -103,7 +103,7 @@ def test_balanced_netlist_passes(tolerance):
     failures, passes = symmetry.check(BALANCED, CELL, tolerance)
     assert failures == []
     assert "vlat is absent from phase_sampler, which is allowed" in passes
-    assert len(passes) == 19
+    assert len(passes) == 23
 
 
 # Nets that carry an added value on one latch node, and the comparisons it breaks
@@ -246,9 +246,9 @@ def test_command_line_passes_a_balanced_netlist(capsys):
 # ------------------------------------------------------------------
 
 @pytest.mark.xfail(strict=True, raises=AssertionError, reason=(
-    "the first layout carries 13.791 fF of wiring on san and 13.801 fF on sap, over the 3 fF "
-    "limit. Every balance comparison passes, the closest being 130.3 aF to VDD and 151.6 aF to "
-    "VSS against 176.3 aF, which the 82 aF allowed at 3 fF of wiring would not hold"))
+    "the window layout carries 6.889 fF of wiring on san and 6.857 fF on sap, over the 3 fF "
+    "limit, and the terminals of its device cells alone carry 3.10 fF. Every balance comparison "
+    "passes, the closest being 73.0 aF to VDD against 116.1 aF"))
 def test_extracted_sampler(tolerance):
     # make test extracts the sampler for the guard-ring check first, and a missing netlist
     # raises a CheckError here rather than the expected AssertionError, so it fails

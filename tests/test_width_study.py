@@ -270,7 +270,7 @@ def test_committed_model_table_is_current():
                        "width-model")
 
     expected = {(name, f"{dv * 1e3:g}") for name, design in DESIGNS.items()
-                if design.cell == "phase_sampler" for dv in width_study.AMPLITUDES}
+                if design.cell == "first_sampler" for dv in width_study.AMPLITUDES}
     assert {(row[0], row[2]) for row in committed} == expected
     assert len(committed) == len(expected)
     assert [row[:5] for row in fresh] == [row[:5] for row in committed]

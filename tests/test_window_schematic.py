@@ -15,7 +15,7 @@ from test_schematic import (DV, INPUT_LEAD, VDD, bench, decisions, falling, para
                             read_netlist, rising)
 
 NETLIST    = ROOT / "build" / "netlist"
-DRAWN      = NETLIST / "window_sampler.spice"
+DRAWN      = NETLIST / "phase_sampler.spice"
 REFERENCE  = ROOT / "build" / "attempts" / "window_logic" / "phase_sampler.spice"
 PDK_PREFIX = "sky130_fd_pr__"
 
@@ -27,18 +27,34 @@ PINS = {
     "window_core":    "clkg INP INN san sap san_mid sap_mid VDD VSS",
     "tap_buffer":     "A mid Y VDD VSS",
     "sr_latch":       "S R QL QLB VDD VSS",
-    "window_sampler": "CLK INP INN Q QB VDD VSS",
+    "phase_sampler":  "CLK INP INN Q QB VDD VSS",
 }
 
 # window_logic subcircuit, cell drawn for it
 CELL_NAMES = {
-    "phase_sampler":  "window_sampler",
+    "phase_sampler":  "phase_sampler",
     "window_core":    "window_core",
     "tap_buffer":     "tap_buffer",
     "sized_sr_latch": "sr_latch",
 }
 
 FIELDS = ("kind", "drain", "gate", "source", "bulk", "W", "L")
+
+# Changes from window_logic, each with its reason. The extracted layout adds about
+# 20 fF of wiring to clkg and 5 to 17 fF to each node of the decision path, which
+# window_logic never saw.
+FASTER_EDGE = "a faster vlat edge for the extracted latch-node load"
+FASTER_OUT  = "a faster rising output for the extracted load of san_buf, Q and QB"
+CHANGES = {
+    "xbufl.xmp2: W is 2 against 1":  FASTER_OUT,
+    "xbufr.xmp2: W is 2 against 1":  FASTER_OUT,
+    "xcore.xmclk: W is 2 against 1": FASTER_EDGE,
+    "xmckn: W is 4 against 2":       "the clkg driver is sized for the extracted clkg load",
+    "xsr.xmpa1: W is 2 against 1":   FASTER_OUT,
+    "xsr.xmpa2: W is 2 against 1":   FASTER_OUT,
+    "xsr.xmpb1: W is 2 against 1":   FASTER_OUT,
+    "xsr.xmpb2: W is 2 against 1":   FASTER_OUT,
+}
 
 # INP - INN of each clock cycle
 SIGNS = (1, 1, -1, -1)
@@ -166,7 +182,7 @@ def test_instances_match_window_logic(reference, drawn):
 
 def test_devices_match_window_logic(reference, drawn):
     assert len(reference["devices"]) == 34
-    assert differences(reference["devices"], drawn["devices"]) == []
+    assert differences(reference["devices"], drawn["devices"]) == list(CHANGES)
 
 
 def planted(tmp_path, pattern, replacement):
@@ -174,19 +190,21 @@ def planted(tmp_path, pattern, replacement):
     text = DRAWN.read_text()
     changed = re.sub(pattern, replacement, text, count=1, flags=re.MULTILINE)
     assert changed != text
-    path = tmp_path / "window_sampler.spice"
+    path = tmp_path / "phase_sampler.spice"
     path.write_text(changed)
     return hierarchy(path, CELL_NAMES["phase_sampler"])["devices"]
 
 
 def test_planted_width_is_reported(reference, tmp_path):
     found = planted(tmp_path, r"^(XMINP .* W=)8 ", r"\g<1>7.5 ")
-    assert differences(reference["devices"], found) == ["xcore.xminp: W is 7.5 against 8"]
+    assert differences(reference["devices"], found) == sorted([*CHANGES,
+                                                                "xcore.xminp: W is 7.5 against 8"])
 
 
 def test_missing_device_is_reported(reference, tmp_path):
     found = planted(tmp_path, r"^XMEQ .*\n", "")
-    assert differences(reference["devices"], found) == ["xcore.xmeq: missing from the schematic"]
+    assert differences(reference["devices"], found) == ["xcore.xmeq: missing from the schematic",
+                                                         *CHANGES]
 
 
 # ------------------------------------------------------------------
@@ -206,7 +224,7 @@ def test_decisions_follow_the_input_sign(drawn, tmp_path):
 
     deck = bench("window sampler with 10 mV of each sign at tt 27 C", "tt", 27, inp, inn,
                  input_times, measures, rising(len(SIGNS)), netlist=DRAWN,
-                 cell="window_sampler")
+                 cell="phase_sampler")
     figures = spice.run(deck, tmp_path / "signs", timeout=240, figures=names)
 
     expected = "".join("+" if sign > 0 else "-" for sign in SIGNS)

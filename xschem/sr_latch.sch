@@ -33,7 +33,7 @@ C {devices/opin.sym} -160 -210 0 0 {name=p4 lab=QLB}
 C {devices/iopin.sym} -160 -180 0 0 {name=p5 lab=VDD}
 C {devices/iopin.sym} -160 -150 0 0 {name=p6 lab=VSS}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 -200 0 0 {name=MPA1
-W=1
+W=2
 L=0.5
 nf=1
 mult=1
@@ -41,7 +41,7 @@ model=pfet_01v8_lvt
 spiceprefix=X
 }
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 -100 0 0 {name=MPA2
-W=1
+W=2
 L=0.5
 nf=1
 mult=1
@@ -77,7 +77,7 @@ C {devices/lab_pin.sym} 20 -260 0 0 {name=l10 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 100 -20 0 1 {name=l11 sig_type=std_logic lab=QL}
 C {devices/lab_pin.sym} 20 140 0 0 {name=l12 sig_type=std_logic lab=VSS}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 760 -200 0 1 {name=MPB1
-W=1
+W=2
 L=0.5
 nf=1
 mult=1
@@ -85,7 +85,7 @@ model=pfet_01v8_lvt
 spiceprefix=X
 }
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 760 -100 0 1 {name=MPB2
-W=1
+W=2
 L=0.5
 nf=1
 mult=1

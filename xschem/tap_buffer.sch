@@ -49,7 +49,7 @@ spiceprefix=X
 C {devices/lab_pin.sym} 20 -80 0 1 {name=l1 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 20 80 0 1 {name=l2 sig_type=std_logic lab=VSS}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 280 -80 0 0 {name=MP2
-W=1
+W=2
 L=0.5
 nf=1
 mult=1

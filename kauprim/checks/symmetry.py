@@ -34,8 +34,9 @@ COMMON = {
 }
 
 # Mirror partners as san side: sap side. Each is required and swings the full supply.
-MIRRORS = {"san_buf": "sap_buf", "Q": "QB", "xbufl_mid": "xbufr_mid", "INP": "INN",
-           "xsr_pa": "xsr_pb"}
+# Magic names the window core's inner nodes after the instance, as xcore_dl.
+MIRRORS = {"san_buf": "sap_buf", "Q": "QB", "san_mid": "sap_mid", "xcore_dl": "xcore_dr",
+           "xcore_wl": "xcore_wr", "INP": "INN", "xsr_pa": "xsr_pb"}
 
 
 # ------------------------------------------------------------------

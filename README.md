@@ -1,9 +1,11 @@
 # kauprim
 
 kauprim is a Python 3.11 library of SKY130 layout primitives and the phase sampler built from
-them. The sampler is the modified sense-amplifier flip-flop of the deep-subthreshold
-frequency-to-digital converter literature, followed by a NOR SR latch, and runs from 0.6 V with
-nfet_01v8_lvt and pfet_01v8_lvt devices. Schematics are drawn in xschem, device cells come from
+them. The sampler is a window core after the modified sense-amplifier flip-flop of the
+deep-subthreshold frequency-to-digital converter literature, followed by tapped buffers and a NOR
+SR latch, and runs from 0.6 V with nfet_01v8_lvt and pfet_01v8_lvt devices. Its pMOS input pair
+reaches the latch nodes through switches that the opposite buffer opens once the decision is
+taken (sizing study, Section 6). Schematics are drawn in xschem, device cells come from
 Magic's sky130 generators, and the cell is placed and wired in klayout.db.
 
 ## 1. Commands
@@ -44,7 +46,7 @@ The repository is laid out as follows.
 
 | Path | Contents |
 |---|---|
-| xschem/ | schematics and symbols, with the StrongARM comparison sampler and the cells of the recommended window core (window_sampler), which the block does not use yet |
+| xschem/ | schematics and symbols of the block (phase_sampler on window_core, tap_buffer and sr_latch), with the first top level (first_sampler on sampler_core) and the StrongARM comparison sampler |
 | magic/devices.tcl | device cells from the sky130 generators |
 | kauprim/layout/ | klayout.db generators, the primitives with their demo cells, and the sampler floorplan |
 | kauprim/checks/ | the guard-ring check on a GDS and its extracted netlist, and the balance check of the extracted latch nodes |
@@ -54,7 +56,7 @@ The repository is laid out as follows.
 | kauprim/sizing.py | hand model of the decision time, offset, supply current and kickback |
 | kauprim/core_bench.py | transient bench of the schematic core, the model's second source |
 | kauprim/study.py | sizing attempts and the tables of the sizing study |
-| kauprim/width_study.py | input-pair width sweep of phase_sampler and strongarm_sampler |
+| kauprim/width_study.py | input-pair width sweep of first_sampler and strongarm_sampler |
 | kauprim/results.py | tables of the sign-off figures for the results page |
 | benches/ | ngspice decks of the decide, offset, kickback and power benches that signoff runs |
 | attempts/ | SPICE cells and tops of the sizing study's core attempts, judged with the block's benches |

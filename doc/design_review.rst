@@ -13,9 +13,10 @@ makes clkg from CLK, and the reset devices are driven by clkg itself. The enable
 architecture, Section 1.2, is not built, so the cell has no EN or VSTBY pin, no level shifter, no
 sleep switch, no synchroniser and no ready flag.
 
-The devices of the cell and their first-cut sizes are listed below. The block has since been
-rebuilt on the window core of the sizing study, Section 6, with the sizes of its Section 6.1 and
-the layout of the results page, Section 2. The state columns below describe that block.
+The devices of the cell and their first-cut sizes are listed below, with the first sign-off run
+of the cell. The block has since been rebuilt on the window core of the sizing study, Section 6,
+with the sizes of its Section 6.1 and the layout of the results page, Section 2. The state
+columns of Sections 2 to 6 describe that block.
 
 .. list-table::
    :header-rows: 1
@@ -304,8 +305,8 @@ signoff/pending that holds the item open is named.
 The first layout was measured with decide, power, offset and kickback benches on its extracted
 netlist at all 11 corners, as recorded in Design review of the phase sampler plan, section Review
 of the first layout. Its findings F1 to F8 are given below. The failing cases and every figure in
-them are that review's, and the extracted netlist named in the state column is the one of the
-whole sign-off run of Section 1.
+them are that review's, and the extracted netlist named in the state column is that of the
+window layout (results, Section 2).
 
 .. list-table::
    :header-rows: 1
@@ -333,7 +334,7 @@ whole sign-off run of Section 1.
      - high
      - clkg (17 fF of wiring, 2 um driver) falls in 31 ns at tt -40 C and stops at 0.38 V and
        0.46 V at ss -40 C and fs -40 C, so evaluation never starts there.
-     - Partly fixed. MCKN is 4/0.5 um, drawn as two 2 um halves, and clkg carries 18.1 fF of
+     - Partly fixed. MCKN is 4/0.5 um, drawn as two 2 um halves, and clkg carries 18.3 fF of
        wiring. On the extracted netlist clkg reaches 60 mV of VSS 2.82 ns after CLK at tt 27 C
        and 1.89 ns at ff 85 C, and takes 3.46 ns at ss -40 C and 10.12 ns at fs -40 C.
      - tests/test_clkg_edge.py, with ss_cold and fs_cold as listed misses. Pending
@@ -523,8 +524,9 @@ The parts below follow these rules, which come from the cases of Section 4. The 
 The benches, the sizing study and the own checks were run and tried with planted changes after
 they landed, as recorded in Design review of the phase sampler plan, section Review of the
 benches and the sizing study. Its findings B1 to B4, C1, C2 and S1 to S4 are given below. The
-failing cases and their figures are that review's. The figures of the state column come from ``signoff sim`` on the schematic at all
-11 corners and on the extracted first layout at tt, with the benches of this change.
+failing cases and their figures are that review's. The figures of the state column come from
+the sign-off run of the extracted window layout (results, Section 2), unless a row names the
+schematic.
 
 .. list-table::
    :header-rows: 1
@@ -544,7 +546,7 @@ failing cases and their figures are that review's. The figures of the state colu
        forced step that makes every crossing exist now comes 0.2 ns after that edge.
      - tests/test_benches.py::test_decision_just_before_the_falling_edge_counts (22 fF more,
        47.55 ns and no error) and ::test_decision_past_the_falling_edge_is_missed (28 fF more,
-       100 ns with errors) on the schematic, and
+       100 ns with errors) on first_sampler, the first top level, and
        ::test_stand_in_decisions_within_half_a_period and
        ::test_stand_in_decision_past_the_falling_edge on a stand-in deciding 47.6, 49.5 and
        50.5 ns after the rising edge.
@@ -566,8 +568,8 @@ failing cases and their figures are that review's. The figures of the state colu
        half the toggling one at tt_cold.
      - Fixed in the power bench. It prints missing_toggles, the cycles of the window in which
        Q and QB were not complementary or did not both change, and prints i_supply_ua only when
-       that count is zero. The schematic gives no supply figure at tt_cold, ss_cold, sf_cold
-       and fs_cold, and the extracted first layout none at tt, each with 20 missing toggles.
+       that count is zero. The extracted window layout gives no supply figure at the six
+       corners where the decision fails, each with 20 missing toggles.
      - tests/test_benches.py::test_supply_current_needs_every_toggle (a stuck stand-in, and
        one that misses only the last toggle of the window). Pending
        ``phase_sampler:spec:supply_current``.

@@ -62,7 +62,7 @@ zero hides a band of inverted decisions at large inputs.
 The tables below come from one run of make signoff on the change that built the window core
 and its layout, on 8 cores, taken from its values file by python -m kauprim.results. The block
 is the window core of the sizing study, Section 6, with the sizes of its Section 6.1. Its latch
-nodes carry 6.89 and 6.86 fF of wiring and clkg 18.1 fF. The 10 mV decision passes at tt,
+nodes carry 6.89 and 6.86 fF of wiring and clkg 18.3 fF. The 10 mV decision passes at tt,
 tt_hot, ss_hot, ff_hot and fs_hot, where the project rows decision_time_met and
 decision_errors_met hold it, and the offset and kickback rows pass wherever the specification
 holds them.
@@ -77,9 +77,9 @@ where the decision fails, Q and QB miss all 20 toggles while 0.028 uA (sf_cold) 
 (sf_hot) is drawn. Every one of the 40 offset samples trips (unresolved = 0).
 
 The missed corners fail for two reasons. At the cold corners the latch regenerates too slowly
-at 0.6 V (sizing study, Section 5.4), and at ff_cold and sf_hot the wiring of the decision path
-and the junctions of the device cells add about 15 ns to the decision (sizing study, Section
-6.1). The area is 1157 um2 against the stretch row's 400 um2, because each device sits in one
+at 0.6 V (sizing study, Section 5.4). At ff_cold and sf_hot the wiring of the decision path
+and the junctions of the device cells take the margin, and at tt they add about 20 ns to the
+schematic's 24.4 ns (sizing study, Section 6.1). The area is 1157 um2 against the stretch row's 400 um2, because each device sits in one
 of four mirrored rows, each in its own guard ring, with channels for its wiring.
 
 The table below compares the window layout with the first layout, whose figures came from a

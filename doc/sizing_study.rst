@@ -570,7 +570,7 @@ and the extracted layout misses it (Section 6.1).
 
 The block's schematic takes window_logic's sizes with the four changes listed below. Each was
 made to meet the benches on the extracted netlist, which gives each latch node 6.9 fF of wiring,
-san_mid and sap_mid 6.3 fF, dl and dr 7.9 fF, Q and QB 8.1 fF and clkg 18.1 fF (signoff extract of
+san_mid and sap_mid 6.3 fF, dl and dr 7.9 fF, Q and QB 8.5 fF and clkg 18.3 fF (signoff extract of
 the window layout). The changes are the ones that tests/test_window_schematic.py lists.
 
 .. list-table::
@@ -596,7 +596,7 @@ the window layout). The changes are the ones that tests/test_window_schematic.py
    * - SR latch pMOS
      - 1 / 0.5
      - 2 / 0.5
-     - the stacked pMOS raise Q or QB faster into 8.1 fF of wiring and the 5 fF load
+     - the stacked pMOS raise Q or QB faster into 8.5 fF of wiring and the 5 fF load
 
 The decide bench on the extracted netlist (signoff sim decide, all 11 corners) gave the figures
 below while the sizes and the floorplan were changed. An earlier floorplan carried 16.7 fF on

@@ -139,7 +139,6 @@ CYCLE  = re.compile(r"^cycle (\d+): (\S+) ns, wrong (\S+)$", re.MULTILINE)
 FIRST_PART = [("while k lt 51", "while k lt 29"), ("{52 * tclk}", "{30 * tclk}")]
 
 
-
 def first_sampler():
     """The first top level under the name phase_sampler, so the bench probes its nodes.
 

@@ -40,8 +40,8 @@ CELL_NAMES = {
 
 FIELDS = ("kind", "drain", "gate", "source", "bulk", "W", "L")
 
-# Changes from window_logic, each with its reason. The extracted layout adds about
-# 20 fF of wiring to clkg and 5 to 17 fF to each node of the decision path, which
+# Changes from window_logic, each with its reason. The extracted layout adds 18 fF
+# of wiring to clkg and 4 to 9 fF to each node of the decision path, which
 # window_logic never saw.
 FASTER_EDGE = "a faster vlat edge for the extracted latch-node load"
 FASTER_OUT  = "a faster rising output for the extracted load of san_buf, Q and QB"

@@ -9,7 +9,7 @@ XSCHEMRC := $(PDK_ROOT)/$(PDK)/libs.tech/xschem/xschemrc
 MAGICRC  := $(PDK_ROOT)/$(PDK)/libs.tech/magic/$(PDK).magicrc
 
 CELLS    := sampler_core buffer nor_sr_latch first_sampler strongarm_sampler \
-            window_core tap_buffer sr_latch phase_sampler
+            window_core tap_buffer sr_latch phase_sampler en_sync level_shifter
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 
 .PHONY: all setup netlists attempts attempt-benches attempt-corners well-bias-divider devices layout primitives plots guard-ring signoff test clean

@@ -46,7 +46,7 @@ The repository is laid out as follows.
 
 | Path | Contents |
 |---|---|
-| xschem/ | schematics and symbols of the block (phase_sampler on window_core, tap_buffer and sr_latch), with the first top level (first_sampler on sampler_core) and the StrongARM comparison sampler |
+| xschem/ | schematics and symbols of the block (phase_sampler on window_core, tap_buffer and sr_latch), the standby cells en_sync and level_shifter, which the block does not use yet, the first top level (first_sampler on sampler_core) and the StrongARM comparison sampler |
 | magic/devices.tcl | device cells from the sky130 generators |
 | kauprim/layout/ | klayout.db generators, the primitives with their demo cells, and the sampler floorplan |
 | kauprim/checks/ | the guard-ring check on a GDS and its extracted netlist, and the balance check of the extracted latch nodes |

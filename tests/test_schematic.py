@@ -10,7 +10,7 @@ from conftest import ROOT, make
 
 NETLIST = ROOT / "build" / "netlist"
 CELLS   = ("sampler_core", "buffer", "nor_sr_latch", "first_sampler", "strongarm_sampler",
-           "window_core", "tap_buffer", "sr_latch", "phase_sampler")
+           "window_core", "tap_buffer", "sr_latch", "phase_sampler", "en_sync", "level_shifter")
 
 # ------------------------------------------------------------------
 # Reference tables
@@ -26,6 +26,8 @@ PINS = {
     "window_core":   "clkg INP INN san sap san_mid sap_mid VDD VSS",
     "tap_buffer":    "A mid Y VDD VSS",
     "sr_latch":      "S R QL QLB VDD VSS",
+    "en_sync":       "CLK EN ENS VDD VSS",
+    "level_shifter": "A AB Y YB VSTBY VSS",
 }
 
 # name, kind, drain, gate, source, bulk, W um, L um
@@ -113,6 +115,36 @@ DEVICES = {
         ("MPB2", "pfet", "QLB",  "QL",   "pb",   "VDD", 2,    0.5),
         ("MNB1", "nfet", "QLB",  "S",    "VSS",  "VSS", 2,    0.5),
         ("MNB2", "nfet", "QLB",  "QL",   "VSS",  "VSS", 2,    0.5),
+    ],
+    # The clear at ss -40 C waits on MPI raising enb, where the lvt pMOS is close to
+    # threshold at 0.6 V. MPI is 12 um wide for that reason, and MPJ drives the gates
+    # of MPC1 and MPC2 on enc so that enb carries MNC alone.
+    #
+    # MPG1 and MPG2 sit in the level_shifter pull-ups with their gates on A and AB.
+    # The pull-up that fights a falling output is then throttled at a VSTBY of 1.2 V
+    # and cut off at a VSTBY of VDD, so MP1 and MP2 can be sized for the rising edge.
+    "en_sync": [
+        ("MPI",  "pfet", "enb",  "EN",   "VDD",   "VDD",   12,   0.35),
+        ("MNI",  "nfet", "enb",  "EN",   "VSS",   "VSS",   2,    0.5),
+        ("MPJ",  "pfet", "enc",  "EN",   "VDD",   "VDD",   2,    0.35),
+        ("MNJ",  "nfet", "enc",  "EN",   "VSS",   "VSS",   2,    0.5),
+        ("MPC1", "pfet", "pc1",  "enc",  "VDD",   "VDD",   4,    0.5),
+        ("MPC2", "pfet", "pc",   "enc",  "pc1",   "VDD",   4,    0.35),
+        ("MPK",  "pfet", "ENS",  "CLK",  "pc",    "VDD",   2,    0.35),
+        ("MPH",  "pfet", "ENS",  "ensb", "pc",    "VDD",   1,    0.5),
+        ("MNC",  "nfet", "ENS",  "enb",  "VSS",   "VSS",   4,    0.5),
+        ("MNK",  "nfet", "ENS",  "CLK",  "nk",    "VSS",   1,    0.5),
+        ("MNH",  "nfet", "nk",   "ensb", "VSS",   "VSS",   1,    0.5),
+        ("MPF",  "pfet", "ensb", "ENS",  "VDD",   "VDD",   0.42, 0.5),
+        ("MNF",  "nfet", "ensb", "ENS",  "VSS",   "VSS",   0.42, 0.5),
+    ],
+    "level_shifter": [
+        ("MP1",  "pfet", "pyb",  "Y",    "VSTBY", "VSTBY", 1,    0.5),
+        ("MPG1", "pfet", "YB",   "A",    "pyb",   "VSTBY", 2,    0.35),
+        ("MN1",  "nfet", "YB",   "A",    "VSS",   "VSS",   4,    0.5),
+        ("MP2",  "pfet", "py",   "YB",   "VSTBY", "VSTBY", 1,    0.5),
+        ("MPG2", "pfet", "Y",    "AB",   "py",    "VSTBY", 2,    0.35),
+        ("MN2",  "nfet", "Y",    "AB",   "VSS",   "VSS",   4,    0.5),
     ],
 }
 

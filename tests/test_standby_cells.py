@@ -16,45 +16,7 @@ NETLIST = ROOT / "build" / "netlist"
 # Reference tables
 # ------------------------------------------------------------------
 
-PINS = {
-    "en_sync":       "CLK EN ENS VDD VSS",
-    "level_shifter": "A AB Y YB VSTBY VSS",
-}
-
-# name, kind, drain, gate, source, bulk, W um, L um
-#
-# The clear at ss -40 C waits on MPI raising enb, where the lvt pMOS is close to
-# threshold at 0.6 V. MPI is 12 um wide for that reason, and MPJ drives the gates
-# of MPC1 and MPC2 on enc so that enb carries MNC alone.
-#
-# MPG1 and MPG2 sit in the level_shifter pull-ups with their gates on A and AB.
-# The pull-up that fights a falling output is then throttled at a VSTBY of 1.2 V
-# and cut off at a VSTBY of VDD, so MP1 and MP2 can be sized for the rising edge.
-DEVICES = {
-    "en_sync": [
-        ("MPI",  "pfet", "enb",  "EN",   "VDD",   "VDD",   12,   0.35),
-        ("MNI",  "nfet", "enb",  "EN",   "VSS",   "VSS",   2,    0.5),
-        ("MPJ",  "pfet", "enc",  "EN",   "VDD",   "VDD",   2,    0.35),
-        ("MNJ",  "nfet", "enc",  "EN",   "VSS",   "VSS",   2,    0.5),
-        ("MPC1", "pfet", "pc1",  "enc",  "VDD",   "VDD",   4,    0.5),
-        ("MPC2", "pfet", "pc",   "enc",  "pc1",   "VDD",   4,    0.35),
-        ("MPK",  "pfet", "ENS",  "CLK",  "pc",    "VDD",   2,    0.35),
-        ("MPH",  "pfet", "ENS",  "ensb", "pc",    "VDD",   1,    0.5),
-        ("MNC",  "nfet", "ENS",  "enb",  "VSS",   "VSS",   4,    0.5),
-        ("MNK",  "nfet", "ENS",  "CLK",  "nk",    "VSS",   1,    0.5),
-        ("MNH",  "nfet", "nk",   "ensb", "VSS",   "VSS",   1,    0.5),
-        ("MPF",  "pfet", "ensb", "ENS",  "VDD",   "VDD",   0.42, 0.5),
-        ("MNF",  "nfet", "ensb", "ENS",  "VSS",   "VSS",   0.42, 0.5),
-    ],
-    "level_shifter": [
-        ("MP1",  "pfet", "pyb",  "Y",    "VSTBY", "VSTBY", 1,    0.5),
-        ("MPG1", "pfet", "YB",   "A",    "pyb",   "VSTBY", 2,    0.35),
-        ("MN1",  "nfet", "YB",   "A",    "VSS",   "VSS",   4,    0.5),
-        ("MP2",  "pfet", "py",   "YB",   "VSTBY", "VSTBY", 1,    0.5),
-        ("MPG2", "pfet", "Y",    "AB",   "py",    "VSTBY", 2,    0.35),
-        ("MN2",  "nfet", "Y",    "AB",   "VSS",   "VSS",   4,    0.5),
-    ],
-}
+STANDBY = ("en_sync", "level_shifter")
 
 PMOS_MIN_L = 0.35
 
@@ -108,44 +70,25 @@ def cases(test, combinations):
 @pytest.fixture(scope="module")
 def netlists():
     make("netlists")
-    return {cell: read_netlist(NETLIST / f"{cell}.spice") for cell in PINS}
+    return {cell: read_netlist(NETLIST / f"{cell}.spice") for cell in STANDBY}
 
 
 # ------------------------------------------------------------------
 # Netlists
 # ------------------------------------------------------------------
 
-@pytest.mark.parametrize("cell", PINS)
-def test_netlist_is_a_clean_subcircuit(netlists, cell):
-    cells, stray = netlists[cell]
-    text = (NETLIST / f"{cell}.spice").read_text()
-    first = next(line for line in text.splitlines() if line.strip() and not line.startswith("*"))
+# Pins, devices and sizes are checked with the other cells in test_schematic.py
 
-    assert first.split() == [".subckt", cell, *PINS[cell].split()]
-    assert stray == []
+@pytest.mark.parametrize("cell", STANDBY)
+def test_netlist_is_one_flat_cell(netlists, cell):
+    cells, _ = netlists[cell]
     assert list(cells) == [cell]
-    for card in cells[cell]["cards"]:
-        assert card[0][0] in "Xx", f"{cell}: unexpected card {' '.join(card)}"
     assert loose_nets(cells[cell]) == []
+    for card in cells[cell]["cards"]:
+        assert parameters(card[6:]).get("m", "1") == "1", card[0]
 
 
-@pytest.mark.parametrize("cell", PINS)
-def test_netlist_devices_and_sizes(netlists, cell):
-    cards = {card[0]: card for card in netlists[cell][0][cell]["cards"]}
-    assert set(cards) == {f"X{name}" for name, *_ in DEVICES[cell]}
-
-    for name, kind, drain, gate, source, bulk, width, length in DEVICES[cell]:
-        card = cards[f"X{name}"]
-        assert card[1:5] == [drain, gate, source, bulk], name
-        assert card[5] == f"sky130_fd_pr__{kind}_01v8_lvt", name
-        values = parameters(card[6:])
-        assert float(values["W"]) == pytest.approx(width), name
-        assert float(values["L"]) == pytest.approx(length), name
-        assert values["nf"] == "1", name
-        assert values.get("m", "1") == "1", name
-
-
-@pytest.mark.parametrize("cell", PINS)
+@pytest.mark.parametrize("cell", STANDBY)
 def test_pmos_length(netlists, cell):
     lengths = {card[0]: float(parameters(card[6:])["L"])
                for card in netlists[cell][0][cell]["cards"] if card[5].endswith("pfet_01v8_lvt")}

@@ -100,3 +100,68 @@ XMPB2 QLB QL pb VDD sky130_fd_pr__pfet_01v8_lvt L={lsp} W={wsp} nf=1 m=1
 XMNB1 QLB S VSS VSS sky130_fd_pr__nfet_01v8_lvt L={lsn} W={wsn} nf=1 m=1
 XMNB2 QLB QL VSS VSS sky130_fd_pr__nfet_01v8_lvt L={lsn} W={wsn} nf=1 m=1
 .ends
+
+* ------------------------------------------------------------------
+* Window core with vlat, dl and dr brought out
+* ------------------------------------------------------------------
+*
+* The window core device for device, with the common source and the pair's
+* drains as ports, so that a top can place its own precharge devices on them.
+
+.subckt window_core_tap clkg INP INN san sap san_mid sap_mid vlat dl dr VDD VSS NW PW
++ wclk=1 lclk=0.5 wlp=0.42 llp=1 wln=2 lln=0.5 win=8 lin=0.35 wr=1 lr=0.5
++ wsw=2 lsw=0.35 wwp=0.42 lwp=0.5 wwn=0.42 lwn=0.5 weq=1 leq=0.5
+XMCLK vlat clkg VDD VDD sky130_fd_pr__pfet_01v8_lvt L={lclk} W={wclk} nf=1 m=1
+XMPL san sap vlat NW sky130_fd_pr__pfet_01v8_lvt L={llp} W={wlp} nf=1 m=1
+XMPR sap san vlat NW sky130_fd_pr__pfet_01v8_lvt L={llp} W={wlp} nf=1 m=1
+XMNL san sap VSS PW sky130_fd_pr__nfet_01v8_lvt L={lln} W={wln} nf=1 m=1
+XMNR sap san VSS PW sky130_fd_pr__nfet_01v8_lvt L={lln} W={wln} nf=1 m=1
+XMINP dl INP vlat NW sky130_fd_pr__pfet_01v8_lvt L={lin} W={win} nf=1 m=1
+XMINN dr INN vlat NW sky130_fd_pr__pfet_01v8_lvt L={lin} W={win} nf=1 m=1
+XMSWL san wl dl NW sky130_fd_pr__pfet_01v8_lvt L={lsw} W={wsw} nf=1 m=1
+XMSWR sap wr dr NW sky130_fd_pr__pfet_01v8_lvt L={lsw} W={wsw} nf=1 m=1
+XMRL san clkg VSS VSS sky130_fd_pr__nfet_01v8_lvt L={lr} W={wr} nf=1 m=1
+XMRR sap clkg VSS VSS sky130_fd_pr__nfet_01v8_lvt L={lr} W={wr} nf=1 m=1
+XMEQ dl clkg dr VSS sky130_fd_pr__nfet_01v8_lvt L={leq} W={weq} nf=1 m=1
+XMWLP wl sap_mid VDD VDD sky130_fd_pr__pfet_01v8_lvt L={lwp} W={wwp} nf=1 m=1
+XMWLN wl sap_mid VSS VSS sky130_fd_pr__nfet_01v8_lvt L={lwn} W={wwn} nf=1 m=1
+XMWRP wr san_mid VDD VDD sky130_fd_pr__pfet_01v8_lvt L={lwp} W={wwp} nf=1 m=1
+XMWRN wr san_mid VSS VSS sky130_fd_pr__nfet_01v8_lvt L={lwn} W={wwn} nf=1 m=1
+.ends
+
+* ------------------------------------------------------------------
+* Window core with both switches open in precharge
+* ------------------------------------------------------------------
+*
+* MWL and MWR become NAND gates of the buffer tap and CLK, so wl and wr are
+* high while CLK is low and both switches cut dl and dr off the latch nodes.
+* The reset devices then clear only the latch nodes, and dl, dr and vlat are
+* left to MEQ and to the pair.
+
+.subckt window_core_gated CLK clkg INP INN san sap san_mid sap_mid vlat dl dr VDD VSS NW PW
++ wclk=1 lclk=0.5 wlp=0.42 llp=1 wln=2 lln=0.5 win=8 lin=0.35 wr=1 lr=0.5
++ wsw=2 lsw=0.35 wwp=0.42 lwp=0.5 wwn=0.42 lwn=0.5 weq=1 leq=0.5
++ wgp=0.42 lgp=0.5 wgn=0.42 lgn=0.5
+XMCLK vlat clkg VDD VDD sky130_fd_pr__pfet_01v8_lvt L={lclk} W={wclk} nf=1 m=1
+XMPL san sap vlat NW sky130_fd_pr__pfet_01v8_lvt L={llp} W={wlp} nf=1 m=1
+XMPR sap san vlat NW sky130_fd_pr__pfet_01v8_lvt L={llp} W={wlp} nf=1 m=1
+XMNL san sap VSS PW sky130_fd_pr__nfet_01v8_lvt L={lln} W={wln} nf=1 m=1
+XMNR sap san VSS PW sky130_fd_pr__nfet_01v8_lvt L={lln} W={wln} nf=1 m=1
+XMINP dl INP vlat NW sky130_fd_pr__pfet_01v8_lvt L={lin} W={win} nf=1 m=1
+XMINN dr INN vlat NW sky130_fd_pr__pfet_01v8_lvt L={lin} W={win} nf=1 m=1
+XMSWL san wl dl NW sky130_fd_pr__pfet_01v8_lvt L={lsw} W={wsw} nf=1 m=1
+XMSWR sap wr dr NW sky130_fd_pr__pfet_01v8_lvt L={lsw} W={wsw} nf=1 m=1
+XMRL san clkg VSS VSS sky130_fd_pr__nfet_01v8_lvt L={lr} W={wr} nf=1 m=1
+XMRR sap clkg VSS VSS sky130_fd_pr__nfet_01v8_lvt L={lr} W={wr} nf=1 m=1
+XMEQ dl clkg dr VSS sky130_fd_pr__nfet_01v8_lvt L={leq} W={weq} nf=1 m=1
+
+* switch gates
+XMWLP wl sap_mid VDD VDD sky130_fd_pr__pfet_01v8_lvt L={lwp} W={wwp} nf=1 m=1
+XMWLC wl CLK VDD VDD sky130_fd_pr__pfet_01v8_lvt L={lgp} W={wgp} nf=1 m=1
+XMWLN wl sap_mid wls VSS sky130_fd_pr__nfet_01v8_lvt L={lwn} W={wwn} nf=1 m=1
+XMWLS wls CLK VSS VSS sky130_fd_pr__nfet_01v8_lvt L={lgn} W={wgn} nf=1 m=1
+XMWRP wr san_mid VDD VDD sky130_fd_pr__pfet_01v8_lvt L={lwp} W={wwp} nf=1 m=1
+XMWRC wr CLK VDD VDD sky130_fd_pr__pfet_01v8_lvt L={lgp} W={wgp} nf=1 m=1
+XMWRN wr san_mid wrs VSS sky130_fd_pr__nfet_01v8_lvt L={lwn} W={wwn} nf=1 m=1
+XMWRS wrs CLK VSS VSS sky130_fd_pr__nfet_01v8_lvt L={lgn} W={wgn} nf=1 m=1
+.ends

@@ -16,7 +16,7 @@ sleep switch, no synchroniser and no ready flag.
 The devices of the cell and their first-cut sizes are listed below, with the first sign-off run
 of the cell. The block has since been rebuilt on the window core of the sizing study, Section 6,
 with the sizes of its Section 6.1 and the layout of the results page, Section 2. The state
-columns of Sections 2 to 6 describe that block.
+columns of Sections 2 to 9 describe that block, simulated on netlists with junction areas.
 
 .. list-table::
    :header-rows: 1
@@ -643,3 +643,269 @@ schematic.
      - Fixed. make installs the dependencies of pyproject.toml only, and every command runs
        from the checkout's own folder, so it imports its own tree.
      - tests/test_make.py.
+
+------------------------------------------------------------------
+7. Findings of the review of the plan after the sizing study
+------------------------------------------------------------------
+
+The plan after the sizing study was read and nine probes were run on the input-window core
+before the window layout was drawn, as recorded in Design review of the phase sampler plan,
+section Review of the plan after the sizing study. Its findings P1 to P5 are given below. The
+failing cases and their figures are that review's.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 27 30 30
+
+   * - Id
+     - Severity
+     - Failing case
+     - State in this design
+     - Test, run or pending row
+   * - P1
+     - high
+     - The window core of hazard H16 kicks back 45.5 mV at ff_hot and 52.8 mV at fs_hot rail to
+       rail through 10 kOhm, because vlat steps up through the input device that is on. It
+       kicks back 20.5 mV at fs_hot at 5 mV when the switches reconnect.
+     - Met. The chosen core was judged for kickback at all 11 corners, with the rail-to-rail
+       cycles of the kickback bench and the block's clock inverter (sizing study, Section 5.3).
+       The extracted block meets the kickback row at every corner.
+     - The kickback row, which the sign-off run holds at all 11 corners (results, Section 2).
+   * - P2
+     - high
+     - A minimum inverter holding its output low against an off 0.42/0.35 um pMOS leaks 1.40 nA
+       at tt. The four stages that idle low in standby then draw 5.6 nA against 5 nA, and each
+       draws 310 nA of the 2 uA supply budget at fs_hot.
+     - Partly met. Every logic pMOS of the block (clock inverter, switch-gate inverters,
+       buffers and SR latch) is at L = 0.5 um, the SR latch's pMOS are stacked, and the power
+       bench counts every stage of the extracted block. en_sync and the level shifter still
+       have pMOS at L = 0.35 um (V1), and the block has no standby bench.
+     - tests/test_schematic.py::test_netlist_devices_and_sizes for the lengths,
+       tests/test_standby_cells.py::test_en_sync_standby_leakage and
+       ::test_level_shifter_standby_leakage for each cell alone at tt 27 C, and the project row
+       supply_current_met. Pending ``phase_sampler:spec:standby_leakage`` and
+       ``phase_sampler:spec:supply_current``.
+   * - P3
+     - high
+     - The window closes after the offset is set. A 10 mV shift of a latch pMOS is cancelled by
+       9 to 10 mV of input with or without the window, so a window core with a strong latch
+       keeps a sigma of 15.5 mV.
+     - Met at tt. The chosen core was judged on its offset over 40 samples at tt together with
+       its decision, and its weak 0.42/1 um latch pMOS add little to the mismatch of the pair
+       (sizing study, Sections 5.3 and 6). The extracted block meets both offset rows at tt.
+     - The offset rows and offset_extra_turns, which the sign-off run holds at tt (results,
+       Section 2).
+   * - P4
+     - high
+     - EN rising 5 ns before CLK passes the transparent latch, and the shifter takes 14 to
+       26 ns, so clkg falls in the middle of the high half and gives a runt evaluation. The
+       five phases of the planned wake bench need not catch it.
+     - Not built. The block has no EN pin, settled check or ready flag, and no wake bench
+       exists.
+     - Pending ``kauprim:block:enable_standby_ready``, ``phase_sampler:spec:wake_cycles`` and
+       ``phase_sampler:spec:wake_errors``.
+   * - P5
+     - medium
+     - With VSTBY tied to VDD a DCVS shifter with a 0.42/4 um pMOS takes 201 ns at tt and never
+       flips at ss_cold, and the nMOS of the transmission gate carries 32 to 215 times less
+       current.
+     - Partly met. The level shifter flips within 50 ns at both VSTBY levels at tt 27 C,
+       ss -40 C and ff 85 C. The transmission gate is not built, and no clkg edge test runs
+       with VSTBY at VDD.
+     - tests/test_standby_cells.py::test_level_shifter_edges. Pending
+       ``kauprim:block:enable_standby_ready``, whose reason requires decide and wake to pass
+       with VSTBY at VDD.
+
+------------------------------------------------------------------
+8. Findings of the review of the window layout and standby cells
+------------------------------------------------------------------
+
+The extracted wiring of the window layout was scaled net by net and compared with the hand
+model, the cold corners were probed with forward body bias and other means, the standby cells
+were simulated against the plan, and the own checks were scored with single-line changes. These
+runs are recorded in Design review of the phase sampler plan, section Review of the window layout
+and the standby cells. Its findings X1 to X4, W1 to W5, K1, K2 and M1 are given below, with that
+review's failing cases and figures.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 27 30 30
+
+   * - Id
+     - Severity
+     - Failing case
+     - State in this design
+     - Test, run or pending row
+   * - X1
+     - high
+     - The extracted block misses ff_cold (12 errors) and sf_hot (10 errors), which the
+       schematic meets. With every wiring capacitance scaled to 0.4 they decide in 43.8 and
+       43.0 ns, and no single group of nets wins either corner back.
+     - Open. The block keeps the window layout of single device cells in four mirrored rows,
+       and the wiring of each net is not yet held to a budget.
+     - The decide bench on the extracted layout, with ff_cold and sf_hot in pending
+       ``phase_sampler:spec:decision_time`` and ``phase_sampler:spec:decision_errors``.
+       Pending ``kauprim:check:latch_node_symmetry`` for the 3 fF limit on san and sap.
+   * - X2
+     - high
+     - At fs_cold the winning latch node is still at 0.29 to 0.31 V at the end of precharge,
+       because MRL discharges san together with vlat and dl through MPL and the closed switch.
+       fs_cold makes 13 errors without wiring and 50 extracted, and a 2/0.5 um reset only
+       brings this to 34 errors and slows tt.
+     - In progress in this change. A precharge path for vlat, dl and dr is chosen from the
+       attempts of the sizing study, Section 5.6, and is placed in the block's schematic and
+       layout.
+     - tests/test_precharge.py, at fs -40 C on the block's junction schematic (san and sap
+       within 60 mV of VSS and both buffer outputs low at the end of precharge after a
+       rail-to-rail decision). The decide bench at fs_cold, pending in
+       ``phase_sampler:spec:decision_time`` and ``phase_sampler:spec:decision_errors``.
+   * - X3
+     - high
+     - The schematic netlists carry no junction capacitance. The block's schematic then
+       decides tt in 24.4 ns against 29.5 ns with junctions, and fs_cold with 4 errors against
+       13, and the core was chosen on these figures.
+     - Fixed. Every schematic netlist is written in xschem's SPICE format, with
+       the drain and source areas and perimeters of the kit's symbols, and make attempts adds
+       the same areas to every attempt from W and nf.
+     - tests/test_junctions.py, which checks ad, as, pd and ps of a single-finger and a
+       multi-finger device against a calculation from W, nf and 0.29 um of diffusion. The
+       reruns on junction netlists in the sizing study, Sections 5.2, 5.3 and 6.1.
+   * - X4
+     - high
+     - The hand model describes the plain core and the logic of the first schematic. For the
+       block it predicts 9.16 ns against 18.2 ns on the schematic, and with its defaults 0.28
+       of the extracted latch time, so the factor-of-2 agreement fails.
+     - Open. kauprim.sizing still describes the plain core with the first schematic's clock
+       inverter and SR latch, and it is compared with ngspice on that core only (sizing study,
+       Section 3).
+     - tests/test_sizing.py::test_latch_time_within_factor_of_two, on the plain core. The row
+       ``kauprim:proof:model_within_2x`` of the locked pending list stands for the model of
+       the block.
+   * - W1
+     - high
+     - The ungated clock inverter draws 17.1 nA at tt 27 C in standby with CLK running, over
+       the 5 nA limit by itself.
+     - Not built. The block has no EN pin, and CLK drives the clock inverter directly.
+     - Pending ``kauprim:block:enable_standby_ready`` and
+       ``phase_sampler:spec:standby_leakage``.
+   * - W2
+     - high
+     - A ready flag armed from the buffer that fired releases QB while the SR latch still holds
+       the old decision, for 2.1 ns at tt and 6.1 ns at fs_cold. A wake whose decision changes
+       sign then gives a wrong-sign output.
+     - Not built. The block has no ready flag, and Q and QB come straight from the SR latch.
+     - Pending ``kauprim:block:enable_standby_ready`` and ``phase_sampler:spec:wake_errors``.
+   * - W3
+     - high
+     - With CLK stopped high a transmission-gate pMOS at VGS = 0 with 2 VDD across it leaks
+       2.40 nA/um at L = 0.35 um, while the budget leaves 3.45 nA for every part still to be
+       drawn.
+     - Not built. The block has no transmission gate or VSTBY pin.
+     - Pending ``kauprim:block:enable_standby_ready`` and
+       ``phase_sampler:spec:standby_leakage``.
+   * - W4
+     - high
+     - The level shifter never flips at fs_cold with VSTBY at 2 VDD. Y is at 0.098 V after
+       280 ns while 3.7 uA is drawn from VSTBY, and its test runs tt, ss and ff only.
+     - Open. The pull-down nMOS MN1 and MN2 are still 4/0.5 um and driven from ideal sources
+       in the test, which runs tt 27 C, ss -40 C and ff 85 C only.
+     - tests/test_standby_cells.py::test_level_shifter_edges, at both VSTBY levels. Pending
+       ``kauprim:block:enable_standby_ready`` and ``phase_sampler:spec:wake_cycles``.
+   * - W5
+     - medium
+     - At sf_cold en_sync loaded by the shifter takes 90 ns to pass EN, and ENH settles 211 ns
+       after CLK falls, so EN never passes in 10 cycles.
+     - Open. en_sync drives 5 fF in its tests, at tt 27 C, ss -40 C and ff 85 C, and no VDD
+       inverter pair sits between ENS and the shifter.
+     - tests/test_standby_cells.py::test_en_sync_clear and ::test_en_sync_waits_for_clk_low.
+       Pending ``kauprim:block:enable_standby_ready`` and ``phase_sampler:spec:wake_cycles``.
+   * - K1
+     - high
+     - ss_cold and sf_cold make 18 and 22 errors even with every well forward biased by 0.6 V
+       from ideal sources, and a 1.2 V clock or a lower common mode gains nothing.
+     - Open. The three attempts that can stand as out-of-reach records are given in the
+       sizing study, Section 5.4, but no record file is written yet, and no project row holds
+       the decision at the nine other corners.
+     - Pending ``phase_sampler:spec:decision_time`` and ``phase_sampler:spec:decision_errors``
+       at ss_cold and sf_cold.
+   * - K2
+     - medium
+     - tt_cold decides with every n-well forward biased by about 0.6 V (39.0 ns from ideal
+       sources, 40.8 ns from a self-limiting bias), but left at 0.6 V such a bias draws 23 nA
+       at tt 27 C and 2.1 uA at 85 C.
+     - Open. The block has no well bias. The well-bias attempts of the sizing study, Section
+       5.2, bias the wells by about 0.3 V and still make errors at tt_cold.
+     - Pending ``phase_sampler:spec:decision_time`` and ``phase_sampler:spec:decision_errors``
+       at tt_cold.
+   * - M1
+     - medium
+     - The own checks caught 65 of 75 single-line changes. Among the survivors, the guard-ring
+       check judges two rings of one kind and the gate count on the first ring drawn, the
+       symmetry reader fails on a blank line and a subcircuit without ports, and a changed
+       loop hangs a test instead of failing it.
+     - Partly fixed. Every test runs under one time-out of pytest-timeout, set
+       in pyproject.toml, so a hang fails the run. The surviving cases are not written as
+       tests yet, because they are planned with the repair of the hand model.
+     - The time-out in pyproject.toml. No test or pending row holds the surviving cases yet.
+
+------------------------------------------------------------------
+9. Findings of the review of the revised plan
+------------------------------------------------------------------
+
+The revised plan and the issues drawn from it were read, and four points were settled with short
+runs, as recorded in Design review of the phase sampler plan, section Review of the revised plan
+and its issues. Its findings V1 to V5 are given below, with that review's failing cases and
+figures.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 27 30 30
+
+   * - Id
+     - Severity
+     - Failing case
+     - State in this design
+     - Test, run or pending row
+   * - V1
+     - high
+     - The input pMOS of en_sync (12/0.35 and 2/0.35 um) are off while EN is high and leak
+       1.21 uA at ff 85 C and 2.70 uA at fs 85 C, where the block already draws 1.85 uA at
+       ff_hot. A self-limiting well bias drawing 2.02 uA at ff_hot was also taken as harmless.
+     - Open. MPI and MPJ of en_sync are still 12/0.35 and 2/0.35 um. en_sync is not in the
+       block, so the supply figures do not include it yet, and no well bias is built.
+     - Pending ``kauprim:block:enable_standby_ready`` and
+       ``phase_sampler:spec:supply_current``.
+   * - V2
+     - high
+     - The junction schematic of the unchanged block kicks back 27.1 mV at fs_hot and 21.0 mV
+       at ff_hot, so no attempt on that netlist can meet 20 mV there.
+     - Followed. The precharge attempts are compared corner by corner with the
+       unchanged block's junction schematic (sizing study, Section 5.6), and the 20 mV limit is
+       judged on the extracted netlist only.
+     - The kickback row, which the sign-off run holds on the extracted netlist at all 11
+       corners.
+   * - V3
+     - high
+     - A gated clock chain of NAND2, inverter and NAND2 reaches clkg 6.4 ns later than the
+       present inverter at tt, and an AND of QL with ready adds 4.3 ns, each more than the
+       5.4 ns margin at tt. The planned order of work also redrew the block four times before
+       the compact layout gave margin back.
+     - Not built. The clock path is one inverter, Q and QB come straight from the SR latch,
+       and the compact layout with places for the later cells is not drawn.
+     - tests/test_clkg_edge.py, with its 3 ns limit from CLK to clkg. Pending
+       ``kauprim:block:enable_standby_ready`` and ``phase_sampler:spec:decision_time``.
+   * - V4
+     - high
+     - A well bias of about 4 MOhm into about 100 fF needs about ten cycles to return after
+       standby. With the well at 1.2 V an 8/0.35 um pMOS carries 0.19 uA against 1.43 uA at
+       VDD, so the first decisions after a wake are about seven times weaker.
+     - Not built. The block has no well bias, and its n-wells are tied to VDD.
+     - Pending ``phase_sampler:spec:wake_cycles``, ``phase_sampler:spec:wake_errors`` and
+       ``phase_sampler:spec:decision_time`` at tt_cold.
+   * - V5
+     - high
+     - The planned wake bench counted every output that is not complementary after EN as an
+       error, while Q and QB are both low by design until ready, so wake_errors could never be
+       0.
+     - Not built. No wake bench exists.
+     - Pending ``phase_sampler:spec:wake_errors``.

@@ -313,12 +313,15 @@ Each attempt is a SPICE top in attempts/ that places the parametrised cells of
 attempts/cells.spice with its own sizes: the plain core (the pMOS pair of Section 5.1 on vlat),
 the window core, the nMOS-pair core of the first schematic, a buffer with its first-inverter
 output brought out, and the NOR SR latch. make attempts joins each top with the cells into
-build/attempts/NAME/phase_sampler.spice. make attempt-benches ATTEMPT=NAME runs the block's
+build/attempts/NAME/phase_sampler.spice and gives every transistor the drain and source areas and
+perimeters of the kit's symbols. make attempt-benches ATTEMPT=NAME runs the block's
 decks through signoff sim --schematic with signoff/attempts/attempt.toml: decide at all 11
 corners, kickback and power at tt, ff_hot and fs_hot, and offset over 40 mismatch samples at tt.
 make attempt-corners ATTEMPT=NAME adds kickback and power at every corner. Every bench figure of
-this section comes from these targets, run on 2026-12-22 at the commit that adds them. The
-attempts are never signed off and are not in the block's layout.
+this section comes from these targets. The runs of 2026-12-22, at the commit that adds them, were
+made on netlists without junction areas and so carry no junction capacitance. window_logic and
+pmos_matched were run again on 2026-12-23 on netlists with junction areas, and the other attempts
+were not. The attempts are never signed off and are not in the block's layout.
 
 The window core keeps the pMOS pair on vlat, but its drains (dl, dr) reach the latch nodes
 through the pMOS switches MSWL and MSWR. MSWL is gated by the inverse of sap's buffer
@@ -375,42 +378,49 @@ The attempts are listed below with their idea.
        stage's outputs rise from their reset level.
 
 The decide bench gives the decision time below in ns, or the number of wrong or late decisions
-in the 50 cycles where any is made. The limit is 50 ns without error.
+in the 50 cycles where any is made. The limit is 50 ns without error. The rows marked Cj were run
+on netlists with junction areas, and every other row comes from the runs of 2026-12-22 without
+junction capacitance.
 
-==============  ======  =======  ======  =======  ======  =======  ======  =======  ======  =======  ======
-Attempt         tt      tt_cold  tt_hot  ss_cold  ss_hot  ff_cold  ff_hot  sf_cold  sf_hot  fs_cold  fs_hot
-==============  ======  =======  ======  =======  ======  =======  ======  =======  ======  =======  ======
-pmos_matched    45.7    36 err   16.6    50 err   43.0    18 err   4 err   50 err   46.6    43 err   13 err
-window_strong   23.1    20 err   13.9    50 err   25.0    27.5     9.6     50 err   26.9    4 err    15.3
-window          32.5    28 err   20.2    50 err   34.9    37.9     14.6    50 err   39.9    12 err   22.4
-window_bufn     32.1    28 err   19.4    50 err   34.5    37.4     14.2    50 err   40.8    47.5     24.4
-window_fastclk  33.2    30 err   20.0    50 err   36.1    38.0     14.3    50 err   44.3    40.4     24.9
-window_logic    31.5    28 err   19.1    50 err   32.9    37.1     15.3    50 err   39.6    41.9     26.1
-wellbias        27.6    20 err   19.9    50 err   30.4    29.6     16.0    50 err   32.3    48.5     26.2
-wellbias_both   25.0    14 err   16.7    50 err   27.9    25.8     11.8    50 err   30.7    4 err    16.8
-preamp          10 err  46 err   23.8    50 err   48.0    16 err   15.5    50 err   12 err  42 err   4 err
-preamp_nmos     18 err  50 err   30.6    50 err   42 err  22 err   4 err   50 err   50 err  42 err   4 err
-==============  ======  =======  ======  =======  ======  =======  ======  =======  ======  =======  ======
+================  ======  =======  ======  =======  ======  =======  ======  =======  ======  =======  ======
+Attempt           tt      tt_cold  tt_hot  ss_cold  ss_hot  ff_cold  ff_hot  sf_cold  sf_hot  fs_cold  fs_hot
+================  ======  =======  ======  =======  ======  =======  ======  =======  ======  =======  ======
+pmos_matched      45.7    36 err   16.6    50 err   43.0    18 err   4 err   50 err   46.6    43 err   13 err
+pmos_matched, Cj  10 err  46 err   21.1    50 err   12 err  18 err   4 err   50 err   16 err  49 err   13 err
+window_strong     23.1    20 err   13.9    50 err   25.0    27.5     9.6     50 err   26.9    4 err    15.3
+window            32.5    28 err   20.2    50 err   34.9    37.9     14.6    50 err   39.9    12 err   22.4
+window_bufn       32.1    28 err   19.4    50 err   34.5    37.4     14.2    50 err   40.8    47.5     24.4
+window_fastclk    33.2    30 err   20.0    50 err   36.1    38.0     14.3    50 err   44.3    40.4     24.9
+window_logic      31.5    28 err   19.1    50 err   32.9    37.1     15.3    50 err   39.6    41.9     26.1
+window_logic, Cj  38.3    30 err   22.8    50 err   40.6    44.6     17.4    49 err   47.6    9 err    29.5
+wellbias          27.6    20 err   19.9    50 err   30.4    29.6     16.0    50 err   32.3    48.5     26.2
+wellbias_both     25.0    14 err   16.7    50 err   27.9    25.8     11.8    50 err   30.7    4 err    16.8
+preamp            10 err  46 err   23.8    50 err   48.0    16 err   15.5    50 err   12 err  42 err   4 err
+preamp_nmos       18 err  50 err   30.6    50 err   42 err  22 err   4 err   50 err   50 err  42 err   4 err
+================  ======  =======  ======  =======  ======  =======  ======  =======  ======  =======  ======
 
 Kickback (mV), supply current (uA) and the offset over 40 samples at tt (sigma and the mean
 plus and minus three sigma, in mV) are listed below. A supply in parentheses is the current drawn
 while Q misses toggles, which the power bench does not print as a supply figure. The limits are
-20 mV, 2 uA, 12 mV and ±36 mV.
+20 mV, 2 uA, 12 mV and ±36 mV. As in the decide table, the rows marked Cj were run on netlists
+with junction areas and the others without junction capacitance.
 
-==============  =======  ===========  ===========  =========  =============  =============  =====  ===============
-Attempt         Kick tt  Kick ff_hot  Kick fs_hot  Supply tt  Supply ff_hot  Supply fs_hot  Sigma  Spread
-==============  =======  ===========  ===========  =========  =============  =============  =====  ===============
-pmos_matched    5.4      30.7         15.7         0.27       1.65           (2.23)         11.12  -33.3 to +33.4
-window_strong   13.6     43.2         36.1         0.54       1.26           1.92           25.00  -72.6 to +77.4
-window          6.1      15.8         15.9         0.43       0.87           1.19           9.83   -29.7 to +29.3
-window_bufn     5.7      15.4         15.9         0.45       0.90           1.20           9.74   -29.5 to +28.9
-window_fastclk  5.7      15.6         19.7         0.50       0.96           1.27           9.76   -29.5 to +29.0
-window_logic    5.7      15.4         15.9         0.50       1.01           1.35           9.75   -29.5 to +29.0
-wellbias        6.6      17.5         17.7         0.49       1.02           1.30           9.36   -26.9 to +29.3
-wellbias_both   6.5      17.8         18.0         0.48       0.98           1.32           9.53   -27.2 to +30.0
-preamp          5.5      16.9         16.9         (0.66)     1.66           2.03           13.67  -41.2 to +40.8
-preamp_nmos     5.4      16.8         16.6         0.63       1.59           2.02           95.90  297.1 to +872.5
-==============  =======  ===========  ===========  =========  =============  =============  =====  ===============
+================  =======  ===========  ===========  =========  =============  =============  =====  ===============
+Attempt           Kick tt  Kick ff_hot  Kick fs_hot  Supply tt  Supply ff_hot  Supply fs_hot  Sigma  Spread
+================  =======  ===========  ===========  =========  =============  =============  =====  ===============
+pmos_matched      5.4      30.7         15.7         0.27       1.65           (2.23)         11.12  -33.3 to +33.4
+pmos_matched, Cj  4.4      26.9         13.2         (0.30)     1.68           (2.25)         12.88  -38.4 to +38.8
+window_strong     13.6     43.2         36.1         0.54       1.26           1.92           25.00  -72.6 to +77.4
+window            6.1      15.8         15.9         0.43       0.87           1.19           9.83   -29.7 to +29.3
+window_bufn       5.7      15.4         15.9         0.45       0.90           1.20           9.74   -29.5 to +28.9
+window_fastclk    5.7      15.6         19.7         0.50       0.96           1.27           9.76   -29.5 to +29.0
+window_logic      5.7      15.4         15.9         0.50       1.01           1.35           9.75   -29.5 to +29.0
+window_logic, Cj  4.6      12.6         12.8         0.59       1.11           1.47           9.74   -29.5 to +29.0
+wellbias          6.6      17.5         17.7         0.49       1.02           1.30           9.36   -26.9 to +29.3
+wellbias_both     6.5      17.8         18.0         0.48       0.98           1.32           9.53   -27.2 to +30.0
+preamp            5.5      16.9         16.9         (0.66)     1.66           2.03           13.67  -41.2 to +40.8
+preamp_nmos       5.4      16.8         16.6         0.63       1.59           2.02           95.90  297.1 to +872.5
+================  =======  ===========  ===========  =========  =============  =============  =====  ===============
 
 The window cures what it was built for. It holds Q through the rail-to-rail reversals at every
 warm corner, it decides at fs_hot, where the pair held both nodes of pmos_matched near 0.5 V, and
@@ -431,33 +441,49 @@ outputs at 0.24 and 0.26 V when the second stage starts, which leaves the second
 pair little gate drive, so the second stage resolves about 30 ns later. preamp_nmos was not
 probed.
 
+With junction capacitance window_logic decides 13 to 23 % later at every corner where it decides
+(38.3 ns at tt against 31.5 ns), and it makes 9 errors at fs_cold, where it decided in 41.9 ns
+without junction capacitance. Its kickback is 1.1 to 3.1 mV lower at tt, ff_hot and fs_hot, its
+supply is 0.09 to 0.12 uA higher, and its offset is unchanged. pmos_matched decides only at tt_hot
+on the junction netlist, and its offset sigma of 12.88 mV is over the limit. The window still
+decides at fs_hot where pmos_matched does not, and it draws 1.47 uA there against 2.25 uA.
+
 5.3 Chosen core at every corner
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 window_logic is the chosen core (Section 6). Its decision, kickback and supply at every corner
 are listed below, from make attempt-benches and make attempt-corners with ATTEMPT=window_logic,
-against pmos_matched from the same targets, in the units and notation of Section 5.2. Its offset
-at tt is 9.75 mV sigma with a spread of -29.5 to +29.0 mV, against 11.1 mV and -33.3 to +33.4 mV
-for pmos_matched.
+against pmos_matched from the same targets, in the units and notation of Section 5.2. The
+columns marked Cj = 0 come from the runs of 2026-12-22 without junction capacitance, and the
+columns marked Cj from the runs on netlists with junction areas. The offset of window_logic at tt
+is 9.75 mV sigma with a spread of -29.5 to +29.0 mV, against 11.1 mV and -33.3 to +33.4 mV for
+pmos_matched. With junction capacitance it is 9.74 mV and -29.5 to +29.0 mV, against 12.88 mV and
+-38.4 to +38.8 mV.
 
-=======  ======  ============  ========  ============  ======  ============
-Corner   Decide  pmos_matched  Kickback  pmos_matched  Supply  pmos_matched
-=======  ======  ============  ========  ============  ======  ============
-tt       31.5    45.7          5.7       5.4           0.50    0.27
-tt_cold  28 err  36 err        1.6       1.1           (0.13)  (0.06)
-tt_hot   19.1    16.6          9.5       11.8          0.65    0.63
-ss_cold  50 err  50 err        0.4       0.1           (0.07)  (0.04)
-ss_hot   32.9    43.0          5.3       4.8           0.53    0.30
-ff_cold  37.1    18 err        4.9       6.6           0.46    (0.11)
-ff_hot   15.3    4 err         15.4      30.7          1.01    1.65
-sf_cold  50 err  50 err        0.3       0.1           (0.04)  (0.03)
-sf_hot   39.6    46.6          7.6       19.1          0.49    0.24
-fs_cold  41.9    43 err        4.7       3.9           0.53    (0.15)
-fs_hot   26.1    13 err        15.9      15.7          1.35    (2.23)
-=======  ======  ============  ========  ============  ======  ============
+=======  ======  ======  ======  ======  ======  ======  ======  ======  ======  ======  ======  ======
+\        Decide                          Kickback                        Supply
+-------  ------------------------------  ------------------------------  ------------------------------
+\        window_logic    pmos_matched    window_logic    pmos_matched    window_logic    pmos_matched
+-------  --------------  --------------  --------------  --------------  --------------  --------------
+Corner   Cj = 0  Cj      Cj = 0  Cj      Cj = 0  Cj      Cj = 0  Cj      Cj = 0  Cj      Cj = 0  Cj
+=======  ======  ======  ======  ======  ======  ======  ======  ======  ======  ======  ======  ======
+tt       31.5    38.3    45.7    10 err  5.7     4.6     5.4     4.4     0.50    0.59    0.27    (0.30)
+tt_cold  28 err  30 err  36 err  46 err  1.6     1.2     1.1     0.7     (0.13)  (0.14)  (0.06)  (0.08)
+tt_hot   19.1    22.8    16.6    21.1    9.5     7.9     11.8    9.9     0.65    0.76    0.63    0.67
+ss_cold  50 err  50 err  50 err  50 err  0.4     0.2     0.1     0.1     (0.07)  (0.07)  (0.04)  (0.05)
+ss_hot   32.9    40.6    43.0    12 err  5.3     4.2     4.8     3.1     0.53    0.63    0.30    0.35
+ff_cold  37.1    44.6    18 err  18 err  4.9     4.1     6.6     5.5     0.46    0.53    (0.11)  (0.13)
+ff_hot   15.3    17.4    4 err   4 err   15.4    12.6    30.7    26.9    1.01    1.11    1.65    1.68
+sf_cold  50 err  49 err  50 err  50 err  0.3     0.2     0.1     0.1     (0.04)  (0.04)  (0.03)  (0.04)
+sf_hot   39.6    47.6    46.6    16 err  7.6     6.0     19.1    14.6    0.49    0.56    0.24    (0.17)
+fs_cold  41.9    9 err   43 err  49 err  4.7     3.9     3.9     2.7     0.53    0.59    (0.15)  (0.16)
+fs_hot   26.1    29.5    13 err  13 err  15.9    12.8    15.7    13.2    1.35    1.47    (2.23)  (2.25)
+=======  ======  ======  ======  ======  ======  ======  ======  ======  ======  ======  ======  ======
 
-The chosen core meets the kickback row at all 11 corners and the supply row at every corner where
-it decides, and the offset rows at tt. The decision rows are met at eight corners. At tt_cold,
+The chosen core meets the kickback row at all 11 corners, the supply row at every corner where it
+decides and the offset rows at tt, with and without junction capacitance. The decision rows are
+met at eight corners without junction capacitance. With junction capacitance they are met at
+seven, because fs_cold makes 9 errors, and sf_hot decides 2.4 ns inside the limit. At tt_cold,
 ss_cold and sf_cold Q misses every toggle of the power bench, so no supply figure is printed
 there.
 
@@ -474,15 +500,16 @@ from the last decision when the next evaluation starts (san_mid at 0.34 V), so o
 the cycle partly open, and MEQ leaves 0.19 V between dl and dr. pmos_matched, which has no
 switch, also makes 50 errors there, so the pair itself is too weak, as Section 4 found for every
 sizing. At tt_cold the window core splits the nodes too slowly. In window_logic's tt_cold run
-the latch nodes stand at 0.28 and 0.23 V 48 ns into evaluation, so the split has not yet
-regenerated. Forward well bias (wellbias_both) brings the decision forward enough to cut the
+without junction capacitance the latch nodes stand at 0.28 and 0.23 V 48 ns into evaluation, so
+the split has not yet regenerated. Forward well bias (wellbias_both) brings the decision forward enough to cut the
 errors to 14, and a probe of its tt_cold run shows the remaining errors to be correct decisions
 that reach Q after the falling CLK edge.
 The three attempts recorded for these rows, each short enough to stand as an out_of_reach record
 of the locked limits file, are these:
 
-1. window_logic, the self-timed input window with logic at L = 0.5 um: 28 errors in 50 cycles at
-   tt_cold and 50 at ss_cold and sf_cold (make attempt-benches ATTEMPT=window_logic).
+1. window_logic, the self-timed input window with logic at L = 0.5 um: 30 errors in 50 cycles at
+   tt_cold, 50 at ss_cold and 49 at sf_cold with junction capacitance, against 28, 50 and 50
+   without it (make attempt-benches ATTEMPT=window_logic).
 2. wellbias_both, the window core with both wells forward biased by about 0.3 V from a
    mid-rail divider: 14 errors at tt_cold, 50 at ss_cold and sf_cold, and 4 at fs_cold (make
    attempt-benches ATTEMPT=wellbias_both).
@@ -491,18 +518,151 @@ of the locked limits file, are these:
    core: 46 errors at tt_cold and 50 at ss_cold and sf_cold, and 10 at tt (make
    attempt-benches ATTEMPT=preamp).
 
-The best figure of the rows at these corners is 14 errors at tt_cold (wellbias_both), and 50
-errors, with no decision within 50 ns, at ss_cold and sf_cold for every attempt. The stretch rows
-at 0.5 V and 20 MHz miss at every corner for every window attempt.
+The wellbias_both and preamp figures come from the runs without junction capacitance. The best
+figure of the rows at these corners is 14 errors at tt_cold (wellbias_both). At ss_cold and
+sf_cold every attempt makes 50 errors, with no decision within 50 ns, except window_logic with
+junction capacitance, which makes one correct decision in time at sf_cold and 49 errors. The
+stretch rows at 0.5 V and 20 MHz miss at every corner for every window attempt.
 
 5.5 Rows met at some corners
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 For the chosen core, decision_time and decision_errors pass at tt, tt_hot, ss_hot, ff_cold,
-ff_hot, sf_hot, fs_cold and fs_hot. A project row with the same limits at these eight corners
+ff_hot, sf_hot, fs_cold and fs_hot without junction capacitance. With junction capacitance they
+pass at the same corners except fs_cold. A project row with the same limits at the met corners
 lets a met corner gate CI, and the half_width_input and clock_device_shrunk faults can then point
-at it. The supply row passes at the same eight corners, kickback at all 11, and the offset rows
-at tt, where the specification holds them.
+at it. The supply row passes at the same eight corners with and without junction capacitance,
+kickback at all 11, and the offset rows at tt, where the specification holds them.
+
+5.6 Precharge path
+~~~~~~~~~~~~~~~~~~
+
+With junction areas the block's schematic makes 13 errors at fs_cold. In precharge the losing
+latch node is low, so MPL or MPR stays on and joins the winning node to vlat, and vlat reaches
+the inner node of the winning side through the input device that is on and the switch that is
+still closed. MRL or MRR (1/0.5 um) clears this whole node alone. At fs -40 C it reaches VSS
+only at the end of precharge, so the winning buffer output is still high when the next
+evaluation starts. A wider reset adds load to the latch nodes and slows the decision. Each
+attempt below adds a precharge path to window_block, which is window_logic with the four sizes
+of the block (Section 6.1), and every added device is at L = 0.5 um.
+
+window_block decides at tt in 29.4 ns, against 29.5 ns for the block's xschem netlist (signoff
+sim signoff/phase_sampler.toml decide --corner tt --schematic), and makes the same 13 errors at
+fs_cold. The small difference comes from the series diffusion resistance (nrd, nrs) that the
+kit's symbols add and make attempts does not.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 24 76
+
+   * - Attempt
+     - Idea
+   * - window_block
+     - window_logic with MCKN 4/0.5 um, MCLK 2/0.5 um, the buffers' second pMOS 2/0.5 um and the
+       SR latch pMOS 2/0.5 um, the baseline of every precharge attempt.
+   * - window_vlat_reset
+     - MRV, an nMOS from vlat to VSS on clkg (1/0.5 um), clears the common source directly.
+   * - window_switch_open
+     - MWL and MWR become NAND gates of the buffer tap and CLK (added pull-ups MWLC and MWRC and
+       series nMOS MWLS and MWRS, 0.42/0.5 um each), so both switches are open in precharge and
+       the reset clears the latch node alone. dl and dr stay joined by MEQ.
+   * - window_node_equal
+     - MEQS, an nMOS between san and sap on clkg (1/0.5 um), gives the winning node a second path
+       to VSS through the losing node's reset and latch nMOS.
+   * - window_drain_reset
+     - MRDL and MRDR, an nMOS from each of dl and dr to VSS on clkg (1/0.5 um each), the reset
+       that was dropped for 26.6 mV of kickback at ff_hot on a netlist without junctions.
+
+The decide bench gives the figures below, in the units and notation of Section 5.2. They were
+run on the junction netlists on 2026-12-23 with make attempt-benches ATTEMPT=NAME for
+window_block and window_node_equal, and with its decide run alone (signoff sim
+signoff/attempts/attempt.toml --schematic -D attempt=NAME decide) for the other three.
+
+==================  ======  =======  ======  =======  ======  =======  ======  =======  ======  =======  ======
+Attempt             tt      tt_cold  tt_hot  ss_cold  ss_hot  ff_cold  ff_hot  sf_cold  sf_hot  fs_cold  fs_hot
+==================  ======  =======  ======  =======  ======  =======  ======  =======  ======  =======  ======
+window_block        29.4    26 err   16.9    50 err   30.5    36.4     14.1    50 err   36.7    13 err   24.5
+window_vlat_reset   30.4    28 err   17.3    50 err   31.6    37.3     14.3    50 err   38.2    42.5     24.8
+window_switch_open  29.1    26 err   16.0    50 err   28.4    1 err    13.9    50 err   34.9    4 err    25.7
+window_node_equal   30.8    28 err   17.5    50 err   31.9    37.9     14.4    50 err   38.5    42.8     25.0
+window_drain_reset  32.0    30 err   17.8    50 err   33.3    39.6     14.3    50 err   41.0    43.8     24.8
+==================  ======  =======  ======  =======  ======  =======  ======  =======  ======  =======  ======
+
+The kickback in mV at every corner is listed below, run on the junction netlists with make
+attempt-corners ATTEMPT=NAME on 2026-12-23.
+
+==================  ======  =======  ======  =======  ======  =======  ======  =======  ======  =======  ======
+Attempt             tt      tt_cold  tt_hot  ss_cold  ss_hot  ff_cold  ff_hot  sf_cold  sf_hot  fs_cold  fs_hot
+==================  ======  =======  ======  =======  ======  =======  ======  =======  ======  =======  ======
+window_block        4.6     1.2      11.2    0.3      5.0     4.0      20.7    0.4      5.7     5.7      26.8
+window_vlat_reset   7.6     1.8      13.5    0.3      6.9     6.8      22.4    0.5      8.8     6.0      26.6
+window_switch_open  7.5     1.2      16.0    0.3      7.1     6.3      28.4    0.4      3.8     9.3      31.4
+window_node_equal   6.3     1.6      10.9    0.3      5.7     5.7      19.9    0.3      6.6     5.5      25.4
+window_drain_reset  8.1     1.8      14.2    0.3      7.4     7.3      23.7    0.6      8.6     5.6      25.4
+==================  ======  =======  ======  =======  ======  =======  ======  =======  ======  =======  ======
+
+The supply current in uA at every corner is listed below, from the same make attempt-corners
+runs. A figure in parentheses is the current drawn while Q misses toggles.
+
+==================  ======  =======  ======  =======  ======  =======  ======  =======  ======  =======  ======
+Attempt             tt      tt_cold  tt_hot  ss_cold  ss_hot  ff_cold  ff_hot  sf_cold  sf_hot  fs_cold  fs_hot
+==================  ======  =======  ======  =======  ======  =======  ======  =======  ======  =======  ======
+window_block        0.67    (0.17)   0.87    (0.10)   0.72    0.60     1.29    (0.05)   0.66    0.65     1.68
+window_vlat_reset   0.73    (0.23)   0.93    (0.15)   0.79    0.66     1.34    (0.05)   0.72    0.74     1.74
+window_switch_open  0.67    (0.20)   0.88    (0.14)   0.71    0.60     1.29    (0.06)   0.65    0.70     1.64
+window_node_equal   0.70    (0.19)   0.91    (0.11)   0.76    0.63     1.32    (0.05)   0.69    0.72     1.73
+window_drain_reset  0.75    (0.23)   0.94    (0.12)   0.80    0.67     1.34    (0.05)   0.74    0.76     1.75
+==================  ======  =======  ======  =======  ======  =======  ======  =======  ======  =======  ======
+
+The offset over 40 samples at tt is listed below, in mV, run on the junction netlists with make
+attempt-benches ATTEMPT=NAME on 2026-12-23. It was not run for the three attempts that kick back
+more than window_block at ff_hot.
+
+==================  =====  ===============
+Attempt             Sigma  Spread
+==================  =====  ===============
+window_block        9.67   -29.3 to +28.7
+window_node_equal   9.77   -29.6 to +29.0
+==================  =====  ===============
+
+window_vlat_reset, window_node_equal and window_drain_reset each decide fs_cold without error
+and keep every corner that window_block meets, at 0.9 to 2.5 ns more at tt. window_switch_open
+leaves vlat, dl and dr charged through precharge, misses fs_cold and ff_cold, and kicks back
+28.4 mV at ff_hot and 31.4 mV at fs_hot, because CLK now drives the switch gates directly. The
+vlat reset and the drain reset kick back more than window_block at ff_hot (22.4 and 23.7 mV).
+
+The chosen path is window_node_equal, one nMOS (MEQS, 1/0.5 um) with its drain on san, its gate
+on clkg, its source on sap and its body on VSS. It is the only attempt that lowers the kickback
+at ff_hot and fs_hot, it meets the supply at every corner where it decides, and it leaves the
+offset at 9.77 mV. Note that it kicks back up to 1.7 mV more than window_block at tt, tt_cold,
+ss_hot, ff_cold and sf_hot, where the figure stays under 7 mV. The extra peak comes early in
+precharge on the rail-to-rail cycles, when the faster discharge of vlat couples through the
+input device that is on.
+
+Three further sizes were run at single corners on the junction netlists (signoff sim
+signoff/attempts/attempt.toml --schematic -D attempt=NAME with decide or kickback and the
+corners listed). The margin at fs_cold is read as the highest buffer output at a rising CLK
+edge (cleared in the decide log), which must stay under VDD/2. It is 612 mV for window_block and
+154 mV for window_node_equal.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 70
+
+   * - Attempt
+     - Result
+   * - window_node_equal_narrow
+     - MEQS at 0.42/0.5 um. fs_cold decides in 42.0 ns with cleared at 270 mV, and the kickback
+       at tt is 5.9 mV.
+   * - window_node_equal_wide
+     - MEQS at 2/0.5 um. fs_cold decides in 44.1 ns with cleared at 36 mV, and the kickback is
+       6.8, 19.2 and 24.0 mV at tt, ff_hot and fs_hot, but tt takes 32.0 ns.
+   * - window_vlat_reset_narrow
+     - MRV at 0.42/0.5 um. The kickback is 20.5 mV at ff_hot and 26.9 mV at fs_hot, over
+       window_block at fs_hot.
+   * - window_equal_vlat
+     - MEQS and MRV at 1/0.5 um each. fs_cold decides in 43.8 ns, but the kickback is 26.2 mV at
+       ff_hot.
 
 ------------------------------------------------------------------
 6. Recommended core and sizing
@@ -562,8 +722,9 @@ built from these cells, with four devices widened for the load of the extracted 
      - the nMOS pull the opposite output down at fs_cold
 
 The decision at tt_cold, ss_cold and sf_cold and the stretch rows remain out of reach (Section
-5.4) and stay in signoff/pending. The fs_cold decision had 8.1 ns of margin on the schematic,
-and the extracted layout misses it (Section 6.1).
+5.4) and stay in signoff/pending. The fs_cold decision had 8.1 ns of margin on the schematic
+without junction capacitance. With junction capacitance window_logic makes 9 errors there and the
+block's schematic 13, and the extracted layout misses it as well (Section 6.1).
 
 6.1 Sizes for the extracted layout
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -625,19 +786,42 @@ san_mid and sap_mid. None of the intermediate layouts is kept in the repository.
      - 44.6 ns
      - tt, tt_hot, ss_hot, ff_hot, fs_hot
 
-On the schematic the block decides at tt in 24.4 ns and at seven of window_logic's eight
-corners. At fs_cold it makes 4 errors (signoff sim --schematic decide). Its
-schematic kickback is 33.9 mV at fs_hot and 29.5 mV at ff_hot, over the 20 mV limit, while the
-extracted netlist gives 17.1 mV and 15.7 mV, because the wiring on clkg and vlat slows the vlat
-edge that couples into the inputs. Only the extracted figures are signed off.
+The block's schematic was run on the junction netlist, written by make netlists, with signoff sim
+signoff/phase_sampler.toml decide kickback power offset --schematic -j 3 --out
+build/block-schematic. Its figures at every corner are listed below in the notation of Section
+5.2 (columns Cj), beside the figures that the study gave for the earlier schematic netlist in
+xschem's LVS format, which carries no junction capacitance (columns Cj = 0). The study gave no
+other figures for that netlist.
 
-The schematic figures of this study carry no junction capacitance. The netlists are written
-with xschem's LVS format, which leaves out the ad, as, pd and ps that the kit's symbols compute,
-so every drain and source has zero junction area in ngspice. A probe that added the extracted
-junction areas to the block's schematic with window_logic's MCLK moved the decision at tt from
-31.0 to 37.6 ns and gave 10 errors at fs_cold. Every schematic figure of Sections 4 to 6 is
-therefore optimistic by the junction capacitance. The probe and the capacitance-injection probes
-behind the reasons above were run from a script that was not committed.
+=======  ======  ========  ======  ======  ========
+\        Cj                        Cj = 0
+-------  ------------------------  ----------------
+Corner   Decide  Kickback  Supply  Decide  Kickback
+=======  ======  ========  ======  ======  ========
+tt       29.5    4.6       0.67    24.4
+tt_cold  26 err  1.2       (0.17)
+tt_hot   16.9    11.2      0.87
+ss_cold  50 err  0.3       (0.10)
+ss_hot   30.5    5.0       0.72
+ff_cold  36.5    4.1       0.60
+ff_hot   14.2    20.7      1.29            29.5
+sf_cold  50 err  0.4       (0.05)
+sf_hot   36.7    5.7       0.66
+fs_cold  13 err  5.7       0.65    4 err
+fs_hot   24.5    26.8      1.68            33.9
+=======  ======  ========  ======  ======  ========
+
+The offset at tt is 9.11 mV sigma with a spread of -24.4 to +30.3 mV over 40 samples. With
+junction capacitance the block decides at the same seven corners as window_logic, and at fs_cold
+it makes 13 errors against 4 without it. Its schematic kickback of 26.8 mV at fs_hot and 20.7 mV
+at ff_hot is over the 20 mV limit, while the extracted netlist gives 17.1 mV and 15.7 mV, because
+the wiring on clkg and vlat slows the vlat edge that couples into the inputs. Only the extracted
+figures are signed off.
+
+The attempts of Section 5.2 that were not run again carry no junction capacitance. Going by
+window_logic and pmos_matched, their decision times are optimistic and their kickback
+pessimistic. The capacitance-injection probes behind the reasons above were run from a script
+that was not committed.
 
 ------------------------------------------------------------------
 7. Input-pair width
@@ -653,7 +837,9 @@ it. Its latch, clock and reset devices have the sizes of first_sampler. It is a 
 and is never signed off.
 
 python -m kauprim.width_study takes each sampler's netlist as xschem writes it and changes only
-MINP and MINN. The three designs of the sweep are listed below. Each pair is at the kit's minimum
+MINP and MINN. The netlists carry the kit's drain and source areas and perimeters on every
+transistor, and the resized pair keeps them as expressions of its new W. The three designs of the
+sweep are listed below. Each pair is at the kit's minimum
 length for its polarity, as the source sweeps minimum-length devices, and every other device is
 that of the first schematic.
 
@@ -685,8 +871,8 @@ time from clkg falling through VDD/2 to the latch nodes splitting by VDD/2. The 
 1000 ns, and a point whose outputs have not flipped by then has no decision. The sweep covers 0.5
 to 16 um as in the source, and is extended to 128 um to show where a minimum beyond that lies.
 The table at the end of this section and the figure below come from the last run of
-python -m kauprim.width_study --jobs 4 (54 points, 86 s). make plots draws the figure from the
-table into doc/width_study.png, which is not committed.
+python -m kauprim.width_study --jobs 2 (54 points, 320 s) on netlists with junction areas. make
+plots draws the figure from the table into doc/width_study.png, which is not committed.
 
 .. figure:: width_study.png
    :width: 100%
@@ -710,61 +896,65 @@ passes when no wider point decides later than a narrower one.
    * - modified_pmos
      - 10
      - passes
-     - 15.3 ns at 4 um, 22.6 ns at 8 um, no decision from 16 um
+     - 18.9 ns at 4 um, 34.0 ns at 8 um, no decision from 16 um
    * - modified_pmos
      - 200
      - listed miss
-     - 12.2 ns at 4 um and 12.8 ns at 16 um, a rise of 5 %
+     - 14.5 ns at 2 um and 16.0 ns at 16 um, a rise of 9.8 %
    * - modified_nmos
      - 10
      - listed miss
-     - falls to 28.9 ns at 16 um, then rises to 42.2 ns at 128 um
+     - 38.0 ns at 8 um and 39.7 ns at 16 um, a rise of 4.4 %, then 75.6 ns at 128 um
    * - modified_nmos
      - 200
      - listed miss
-     - falls to 14.3 ns at 16 um, then rises to 20.6 ns at 128 um
+     - 18.0 ns at 8 and 16 um, shortest at 16 um, then 29.8 ns at 128 um
    * - strongarm
      - 10
      - passes
-     - falls from 36.8 ns at 0.5 um to 17.6 ns at 16 um
+     - falls from 46.1 ns at 0.5 um to 22.8 ns at 16 um
    * - strongarm
      - 200
      - listed miss
-     - falls from 19.9 ns to 14.0 ns at 8 um, and 14.1 ns at 16 um
+     - falls from 24.5 ns to 17.1 ns at 8 um, and 17.6 ns at 16 um
 
 The pMOS pair beside the latch pMOS reproduces the source's trend at 10 mV. Beyond 4 um it holds
 both latch nodes up against the 1 um latch nMOS, so the split stalls under VDD/2 from 8 um and the
-outputs no longer flip from 16 um. At 200 mV the same pair levels off, because about 9.5 ns of its
-12.2 ns is the clock inverter, the buffers and the SR latch. Its latch time alone has its minimum
-of 2.67 ns at 8 um and grows to 3.16 ns at 32 um.
+outputs no longer flip from 16 um. At 200 mV the same pair levels off, because about 11 ns of its
+14.5 ns is the clock inverter, the buffers and the SR latch. Its latch time alone has its minimum
+of 3.51 ns at 4 um and grows to 5.04 ns at 32 um.
 
 At vcm = 0.3 V a 1 um nMOS input device carries 37 times less than the latch nMOS (attempts
-table), so the pair approaches the latch's current only near 16 um. The minimum moves out to
-16 um at both amplitudes, and the decision time rises only beyond the source's range. The StrongARM falls as in the source at 10 mV, and levels off at 200 mV from
-4 um, with the 16 um point 0.1 ns slower than the 8 um one. In the extended widths it also turns.
-Its decision time is shortest at 16 um for 10 mV and at 8 um for 200 mV, and reaches 23.7 ns and
-19.9 ns at 128 um. A single check with MCLK widened from 4 to 32 um cut the latch time at 128 um
-from 10.4 to 7.2 ns at 10 mV and from 6.43 to 5.38 ns at 200 mV, so MCLK's current is part of the
+table), so the pair approaches the latch's current only near 16 um. At 10 mV the shortest
+decision is 38.0 ns at 8 um, and the 16 um point is only 4.4 % longer. At 200 mV the decision time
+levels off at 18.0 ns from 8 um and is shortest at 16 um. At both amplitudes the decision time
+rises clearly only beyond the source's range.
+
+The StrongARM falls as in the source at 10 mV, and levels off at 200 mV from 4 um, with the 16 um
+point 0.5 ns slower than the 8 um one. In the extended widths it also turns. Its decision time is
+shortest at 16 um for 10 mV and at 8 um for 200 mV, and reaches 35.8 ns and 27.4 ns at 128 um. A
+single run of the two 128 um points with MCLK widened from 4 to 32 um cut the latch time from
+17.6 to 9.72 ns at 10 mV and from 10.3 to 7.05 ns at 200 mV, so MCLK's current is part of the
 cause.
 
 The comparison of the source holds between the structures. At 1 um and 10 mV the modified sampler
-with the pMOS pair decides in 17.2 ns against 28.8 ns for the StrongARM, and the StrongARM needs
-16 um to reach 17.6 ns.
+with the pMOS pair decides in 20.7 ns against 35.6 ns for the StrongARM, whose shortest decision
+in the source's range is 22.8 ns at 16 um.
 
-One point decides wrongly. The modified sampler with a 0.5 um nMOS pair resolves a 200 mV input
-the wrong way. The reset feedthrough drives both latch nodes about 29 mV below VSS, where the
-input device with the higher gate conducts more in reverse (review R3), and in the run san, the
-node of that device, starts the rise 3 mV ahead of sap. test_no_point_decides_wrongly lists it as
-a miss. No point of the pMOS pair, whose sources sit on vlat, decides wrongly.
+No point decides wrongly. On the earlier netlists without junction areas the modified sampler
+with a 0.5 um nMOS pair resolved a 200 mV input the wrong way, because the reset feedthrough drove
+both latch nodes about 29 mV below VSS, where the input device with the higher gate conducts more
+in reverse (review R3). With the junction areas the same point decides correctly in 35.3 ns.
 
 The sweep's decision time at 1 um is compared with kauprim.sizing for both pairs and both
 amplitudes by test_model_decision_within_factor_of_two, in the width model table below. The model
-gives 0.67 to 1.06 times the sweep. The first comparison gave 0.50 for the pMOS pair at 200 mV,
+gives 0.61 to 0.89 times the sweep. The first comparison gave 0.50 for the pMOS pair at 200 mV,
 because the model took every logic stage at full drive from the start of its input edge. The
 model now adds half of each input transition (Section 1), which brought the clock inverter from
-0.49 ns to 1.49 ns against 1.64 ns in the sweep. test_latch_time_against_core_bench compares the
-sweep's latch time with the core bench of Section 3 at one point. With the nMOS pair at 1 um and
-10 mV the sweep gives 30.9 ns and the core bench, which drives clkg directly, 28.7 ns.
+0.49 ns to 1.49 ns against 1.77 ns in the sweep. test_latch_time_against_core_bench compares the
+sweep's latch time with the core bench of Section 3 at one point, with junction areas in both
+(junctions=True in the core bench). With the nMOS pair at 1 um and 10 mV the sweep gives 37.3 ns
+and the core bench, which drives clkg directly, 35.3 ns, a ratio of 1.06.
 
 .. include:: width_tables.rst
 

@@ -111,26 +111,40 @@ def check_point(point):
 # ------------------------------------------------------------------
 
 CARD = re.compile(r"^(XMIN[PN]) (\S+) (\S+) (\S+) (\S+) sky130_fd_pr__(\w+)(.*)$")
+SIZE = re.compile(r"\b([LW])=\S+")
+
+
+def join_cards(netlist):
+    """The netlist's lines with each continuation line joined to its card."""
+    lines = []
+    for line in netlist.splitlines():
+        if line.startswith("+") and lines:
+            lines[-1] += " " + line[1:].strip()
+        else:
+            lines.append(line)
+    return lines
 
 
 def input_pair(netlist, design, width):
     """The netlist with MINP and MINN resized, and for the pMOS pair of first_sampler moved.
 
     Beside the latch pMOS the pair takes vlat as source and VDD as bulk, with its
-    drains on san and sap as before.
+    drains on san and sap as before. The card keeps its other parameters, so the
+    kit's area expressions follow the new W.
     """
     if not (width > 0 and math.isfinite(width)):
         raise StudyError(f"width must be a positive number, not {width!r}")
     kind = "nfet_01v8_lvt" if design.pair == "nmos" else "pfet_01v8_lvt"
+    sizes = {"L": f"{design.length:g}", "W": f"{width:g}"}
     lines, found = [], []
-    for line in netlist.splitlines():
+    for line in join_cards(netlist):
         match = CARD.match(line)
         if match:
-            name, drain, gate, source, bulk, _, _ = match.groups()
+            name, drain, gate, source, bulk, _, rest = match.groups()
             if design.cell == "first_sampler":
                 source, bulk = ("VSS", "VSS") if design.pair == "nmos" else ("vlat", "VDD")
-            line = (f"{name} {drain} {gate} {source} {bulk} sky130_fd_pr__{kind} "
-                    f"L={design.length:g} W={width:g} nf=1 m=1")
+            rest = SIZE.sub(lambda size: f"{size[1]}={sizes[size[1]]}", rest)
+            line = f"{name} {drain} {gate} {source} {bulk} sky130_fd_pr__{kind}{rest}"
             found.append(name)
         lines.append(line)
     if sorted(found) != ["XMINN", "XMINP"]:

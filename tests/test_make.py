@@ -31,3 +31,19 @@ def test_checkout_imports_its_own_tree():
     result = subprocess.run([sys.executable, "-c", "import kauprim; print(kauprim.__file__)"],
                             cwd=ROOT, check=True, capture_output=True, text=True)
     assert result.stdout.strip() == str(ROOT / "kauprim" / "__init__.py")
+
+
+def test_a_hanging_test_fails(tmp_path):
+    hang = tmp_path / "test_hang.py"
+    hang.write_text("def test_hang():\n    while True:\n        pass\n")
+    result = subprocess.run([sys.executable, "-m", "pytest", "-q", "-p", "no:cacheprovider",
+                             "-c", str(ROOT / "pyproject.toml"), "--rootdir", str(tmp_path),
+                             "-o", "timeout=2", str(hang)],
+                            cwd=tmp_path, capture_output=True, text=True, timeout=60)
+    assert result.returncode == 1, result.stdout
+    assert "Timeout" in result.stdout + result.stderr
+
+
+def test_every_test_has_a_time_out():
+    options = tomllib.loads((ROOT / "pyproject.toml").read_text())["tool"]["pytest"]["ini_options"]
+    assert 0 < options["timeout"] <= 1800

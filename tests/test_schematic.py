@@ -175,6 +175,7 @@ EDGE       = 2
 FIRST_RISE = 50
 INPUT_LEAD = 25
 SWAP_DELAY = 15
+HOLD_FROM  = 25
 CYCLES     = 8
 
 
@@ -366,15 +367,17 @@ def test_decision_holds_through_input_reversal(netlists, tmp_path, sign):
     inn = [level, VDD - level, level]
     input_times = [rising(1) - INPUT_LEAD, rising(1) + SWAP_DELAY]
 
-    start, stop = rising(1) + SWAP_DELAY, rising(2) - 1
+    # The reversal comes while the latch nodes split and before the junction
+    # schematic's output crosses, so the outputs are held from HOLD_FROM on
+    swap, hold, stop = rising(1) + SWAP_DELAY, rising(1) + HOLD_FROM, rising(2) - 1
     high, low = ("q", "qb") if sign > 0 else ("qb", "q")
     node = "sap" if sign > 0 else "san"
     measures = [
-        f".measure tran high_before find v({high}) at={start}n",
-        f".measure tran low_before find v({low}) at={start}n",
-        f".measure tran high_min min v({high}) from={start}n to={stop}n",
-        f".measure tran low_max max v({low}) from={start}n to={stop}n",
-        f".measure tran node_min min v(xdut.{node}) from={start}n to={falling(1)}n",
+        f".measure tran high_before find v({high}) at={hold}n",
+        f".measure tran low_before find v({low}) at={hold}n",
+        f".measure tran high_min min v({high}) from={hold}n to={stop}n",
+        f".measure tran low_max max v({low}) from={hold}n to={stop}n",
+        f".measure tran node_min min v(xdut.{node}) from={swap}n to={falling(1)}n",
         f".measure tran output_rise when v({high})={VDD / 2} rise=1 td={rising(1)}n",
     ]
     names = [line.split()[2] for line in measures]
@@ -390,5 +393,7 @@ def test_decision_holds_through_input_reversal(netlists, tmp_path, sign):
           f"lowest {node} after the reversal {figures['node_min']:.3f} V, "
           f"lowest {high} {figures['high_min']:.3f} V, highest {low} {figures['low_max']:.3f} V")
 
+    assert output_ns < HOLD_FROM, figures
+    assert figures["node_min"] > VDD / 2, figures
     assert figures["high_before"] > VDD / 2 > figures["low_before"], figures
     assert figures["high_min"] > VDD / 2 > figures["low_max"], figures

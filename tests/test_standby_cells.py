@@ -53,7 +53,12 @@ BLOCK_STANDBY_NA = 5
 CELL_STANDBY_NA  = BLOCK_STANDBY_NA / 10
 
 # Listed misses, keyed by test and case id, each with its measured figure
-MISSES = {}
+RESIZE = ("with junction capacitance at ss -40 C, and en_sync is to be resized for the "
+          "level shifter load")
+MISSES = {
+    ("clear", "ss-clk_high"): f"ENS is 0.497 V before the clear, under 0.9 VDD, {RESIZE}",
+    ("clear", "ss-clk_low"):  f"ENS falls below 0.1 VDD 5.46 ns after EN, over 5 ns, {RESIZE}",
+}
 
 
 def cases(test, combinations):

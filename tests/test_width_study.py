@@ -317,17 +317,19 @@ def trend_of(swept, name, dv):
     return width_study.trend(width_study.select(swept, name, dv, width_study.WIDTHS))
 
 
-NMOS_MISS = ("the nMOS pair carries a small share of the latch current at vcm = 0.3 V, so its "
-             "decision time still falls at 16 um and turns only beyond it")
-
-
 @pytest.mark.parametrize("name, dv", [
-    pytest.param("modified_nmos", 0.010, marks=pytest.mark.xfail(strict=True, reason=NMOS_MISS)),
-    pytest.param("modified_nmos", 0.200, marks=pytest.mark.xfail(strict=True, reason=NMOS_MISS)),
+    pytest.param("modified_nmos", 0.010, marks=pytest.mark.xfail(
+        strict=True, reason="the nMOS pair carries a small share of the latch current at "
+                            "vcm = 0.3 V, so the rise from the minimum of 38.0 ns at 8 um to "
+                            "39.7 ns at 16 um is 4.4 %")),
+    pytest.param("modified_nmos", 0.200, marks=pytest.mark.xfail(
+        strict=True, reason="the nMOS pair carries a small share of the latch current at "
+                            "vcm = 0.3 V, so its decision time levels off at 18.0 ns from 8 um, "
+                            "is shortest at 16 um and turns only beyond it")),
     ("modified_pmos", 0.010),
     pytest.param("modified_pmos", 0.200, marks=pytest.mark.xfail(
         strict=True, reason="the logic after the latch dominates at 200 mV, so the rise "
-                            "from the minimum at 4 um to 16 um is under 10 %")),
+                            "from the minimum of 14.5 ns at 2 um to 16.0 ns at 16 um is 9.8 %")),
 ], ids=["nmos_10mV", "nmos_200mV", "pmos_10mV", "pmos_200mV"])
 def test_modified_sampler_has_its_minimum_inside(swept, name, dv):
     found = trend_of(swept, name, dv)
@@ -339,7 +341,7 @@ def test_modified_sampler_has_its_minimum_inside(swept, name, dv):
 @pytest.mark.parametrize("dv", [
     0.010,
     pytest.param(0.200, marks=pytest.mark.xfail(
-        strict=True, reason="the StrongARM levels off at 14 ns from 4 um and is 0.1 ns "
+        strict=True, reason="the StrongARM levels off at 17 ns from 4 um and is 0.5 ns "
                             "slower at 16 um than at 8 um")),
 ], ids=["10mV", "200mV"])
 def test_strongarm_falls_over_the_sweep(swept, dv):
@@ -347,13 +349,7 @@ def test_strongarm_falls_over_the_sweep(swept, dv):
     assert found.falls, found
 
 
-@pytest.mark.parametrize("name", [
-    "strongarm",
-    pytest.param("modified_nmos", marks=pytest.mark.xfail(
-        strict=True, reason="reset feedthrough inverts the 200 mV decision of the "
-                            "0.5 um nMOS pair")),
-    "modified_pmos",
-])
+@pytest.mark.parametrize("name", ["strongarm", "modified_nmos", "modified_pmos"])
 def test_no_point_decides_wrongly(swept, name):
     wrong = [(point.width, point.dv) for point in swept
              if point.design == name and point.sign == -1]
@@ -374,7 +370,7 @@ def test_model_decision_within_factor_of_two(swept, name, dv):
 
 def test_latch_time_against_core_bench(swept, tmp_path):
     point, = width_study.select(swept, "modified_nmos", 0.010, (1,))
-    bench = core_bench.latch_time(Sizing(), "tt", 27, 0.010, tmp_path / "core")
+    bench = core_bench.latch_time(Sizing(), "tt", 27, 0.010, tmp_path / "core", junctions=True)
     ratio = point.t_latch_ns / bench.t_latch_ns
     print(f"\nnMOS pair 1 um at 10 mV: sweep {point.t_latch_ns:.3g} ns, "
           f"core bench {bench.t_latch_ns:.3g} ns")

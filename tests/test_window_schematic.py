@@ -40,6 +40,9 @@ CELL_NAMES = {
 
 FIELDS = ("kind", "drain", "gate", "source", "bulk", "W", "L")
 
+# Drain and source terms of the kit's devices, written as expressions of W and nf
+TERMINALS = {"ad", "as", "pd", "ps", "nrd", "nrs", "sa", "sb", "sd", "mult"}
+
 # Changes from window_logic, each with its reason. The extracted layout adds 18 fF
 # of wiring to clkg and 4 to 9 fF to each node of the decision path, which
 # window_logic never saw.
@@ -74,6 +77,22 @@ def evaluate(word, scope):
     return scope[text] if text in scope else float(text)
 
 
+def regroup(words):
+    """The words of a card with each quoted expression joined back into one word."""
+    grouped = []
+    for word in words:
+        if grouped and grouped[-1].count("'") % 2:
+            grouped[-1] += " " + word
+        else:
+            grouped.append(word)
+    return grouped
+
+
+def nodes_of(card):
+    """Nodes of a card, without its subcircuit or model."""
+    return [word for word in regroup(card[1:]) if "=" not in word][:-1]
+
+
 def flatten(cells, cell, nodes, prefix="", values=None, found=None):
     """Devices and instances below a cell, keyed by lower-case instance path."""
     if found is None:
@@ -86,13 +105,16 @@ def flatten(cells, cell, nodes, prefix="", values=None, found=None):
 
     for card in subcircuit["cards"]:
         name = prefix + card[0].lower()
-        positional = [word.lower() for word in card[1:] if "=" not in word]
-        assigned = {key.lower(): evaluate(value, scope)
-                    for key, value in parameters(card[1:]).items()}
+        words = regroup(card[1:])
+        positional = [word.lower() for word in words if "=" not in word]
         connected = [outside.get(node, prefix + node) for node in positional[:-1]]
         model = positional[-1]
+        kit = model.startswith(PDK_PREFIX)
+        assigned = {key.lower(): evaluate(value, scope)
+                    for key, value in parameters(words).items()
+                    if not (kit and key.lower() in TERMINALS)}
 
-        if model.startswith(PDK_PREFIX):
+        if kit:
             found["devices"][name] = (model.removeprefix(PDK_PREFIX), *connected,
                                       assigned["w"], assigned["l"])
         else:
@@ -128,8 +150,7 @@ def differences(reference, drawn):
 def loose_nets(subcircuit):
     """Nets of a cell on too few terminals, and xschem's names for unconnected pins."""
     ports = set(subcircuit["pins"])
-    terminals = Counter(node for card in subcircuit["cards"]
-                        for node in [word for word in card[1:] if "=" not in word][:-1])
+    terminals = Counter(node for card in subcircuit["cards"] for node in nodes_of(card))
     problems = [f"{port}: no terminal" for port in sorted(ports - terminals.keys())]
     for net, count in sorted(terminals.items()):
         if re.fullmatch(r"net\d+", net) or (net not in ports and count < 2):
@@ -201,8 +222,13 @@ def test_planted_width_is_reported(reference, tmp_path):
                                                                 "xcore.xminp: W is 7.5 against 8"])
 
 
+def test_expression_in_a_size_fails(tmp_path):
+    with pytest.raises(ValueError, match="'4 \\* 2'"):
+        planted(tmp_path, r"^(XMINP .* W=)8 ", r"\g<1>'4 * 2' ")
+
+
 def test_missing_device_is_reported(reference, tmp_path):
-    found = planted(tmp_path, r"^XMEQ .*\n", "")
+    found = planted(tmp_path, r"^XMEQ .*\n(\+.*\n)*", "")
     assert differences(reference["devices"], found) == ["xcore.xmeq: missing from the schematic",
                                                          *CHANGES]
 

@@ -1,0 +1,16 @@
+* ------------------------------------------------------------------
+* window_block.spice   window core at the block's sizes
+* ------------------------------------------------------------------
+*
+* window_logic with the four sizes of the block's schematic: clock inverter
+* nMOS 4/0.5 um, MCLK 2/0.5 um, the buffers' second pMOS 2/0.5 um and the SR
+* latch pMOS 2/0.5 um. Every precharge attempt keeps these sizes.
+
+.subckt phase_sampler CLK INP INN Q QB VDD VSS
+XMCKP clkg CLK VDD VDD sky130_fd_pr__pfet_01v8_lvt L=0.5 W=1 nf=1 m=1
+XMCKN clkg CLK VSS VSS sky130_fd_pr__nfet_01v8_lvt L=0.5 W=4 nf=1 m=1
+xcore clkg INP INN san sap san_mid sap_mid VDD VSS VDD VSS window_core wclk=2 lclk=0.5 wlp=0.42 llp=1 wln=2 lln=0.5 win=8 lin=0.35
+xbufl san san_mid san_buf VDD VSS VSS tap_buffer wn1=2 wp2=2
+xbufr sap sap_mid sap_buf VDD VSS VSS tap_buffer wn1=2 wp2=2
+xsr sap_buf san_buf Q QB VDD VSS sized_sr_latch wsp=2 wsn=2
+.ends

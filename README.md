@@ -18,7 +18,7 @@ and two checkouts on one machine stay apart.
 | Command | What it does |
 |---|---|
 | `make signoff` | builds every netlist and layout from source and signs the block off |
-| `make test` | builds the same views, runs the guard-ring check on the extracted sampler and runs the tests with pytest |
+| `make test` | builds the same views, runs the guard-ring check on the extracted sampler and runs the tests with pytest, each under the time-out of pyproject.toml |
 
 CI runs `.ci/run`, which installs the system packages it needs, runs both commands and prints
 signoff/pending.
@@ -29,7 +29,7 @@ The flow needs these tools on PATH, with the sky130A kit under `$PDK_ROOT`.
 
 | Tool | Used for |
 |---|---|
-| xschem | netlists of the schematics, with the kit's xschemrc |
+| xschem | netlists of the schematics in SPICE format, with the kit's xschemrc |
 | Magic | device cells from the kit's generators |
 | ngspice | testbenches and the schematic transients of the tests |
 | KLayout (Python module klayout) | the layout generators |
@@ -64,6 +64,11 @@ The repository is laid out as follows.
 | doc/ | design review table, primitives, sizing study, width study and results |
 | tests/ | pytest files, with faults/ for the planted layout faults and cases/ for inputs written here |
 
+Every netlist carries the drain and source areas and perimeters that the kit's xschem symbols
+compute from W and nf (0.29 um of diffusion per strip), so every schematic simulation has its
+junction capacitance. The same netlists serve LVS, which compares W and L only. make attempts
+adds the same expressions to every transistor of an attempt with attempts/junctions.sed.
+
 `make attempts` writes each core attempt's netlist to build/attempts/NAME/phase_sampler.spice,
 `make attempt-benches ATTEMPT=NAME` runs the block's benches on it with `signoff sim --schematic`,
 and `make attempt-corners ATTEMPT=NAME` adds kickback and power at every corner (sizing study,
@@ -88,5 +93,5 @@ rerun by the tests, because the whole run is CI's last step.
 |---|---|---|
 | kauprim/data/device_parameters.csv | `python -m kauprim.characterise --jobs 4` | 306 s |
 | doc/sizing_tables.rst | `python -m kauprim.study --jobs 3` | 365 s |
-| doc/width_tables.rst | `python -m kauprim.width_study --jobs 4` | 86 s |
+| doc/width_tables.rst | `python -m kauprim.width_study --jobs 2` | 320 s |
 | doc/results_tables.rst | `python -m kauprim.results`, from the values of the last `make signoff` | 1 s |

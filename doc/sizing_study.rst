@@ -546,10 +546,9 @@ evaluation starts. A wider reset adds load to the latch nodes and slows the deci
 attempt below adds a precharge path to window_block, which is window_logic with the four sizes
 of the block (Section 6.1), and every added device is at L = 0.5 um.
 
-window_block decides at tt in 29.4 ns, against 29.5 ns for the block's xschem netlist (signoff
-sim signoff/phase_sampler.toml decide --corner tt --schematic), and makes the same 13 errors at
-fs_cold. The small difference comes from the series diffusion resistance (nrd, nrs) that the
-kit's symbols add and make attempts does not.
+window_block decides at tt in 29.48 ns, as the block's xschem netlist does (signoff sim
+signoff/phase_sampler.toml decide --corner tt --schematic), and makes the same 13 errors at
+fs_cold.
 
 .. list-table::
    :header-rows: 1
@@ -633,13 +632,17 @@ vlat reset and the drain reset kick back more than window_block at ff_hot (22.4 
 
 The chosen path is window_node_equal, one nMOS (MEQS, 1/0.5 um) with its drain on san, its gate
 on clkg, its source on sap and its body on VSS. It is the only attempt that lowers the kickback
-at ff_hot and fs_hot, it meets the supply at every corner where it decides, and it leaves the
-offset at 9.77 mV. Note that it kicks back up to 1.7 mV more than window_block at tt, tt_cold,
-ss_hot, ff_cold and sf_hot, where the figure stays under 7 mV. The extra peak comes early in
-precharge on the rail-to-rail cycles, when the faster discharge of vlat couples through the
-input device that is on.
+at ff_hot and fs_hot, the two corners where the junction schematic is over 20 mV, it meets the
+supply at every corner where it decides, and it leaves the offset at 9.77 mV. It does not meet
+the rule that an attempt kicks back no more than window_block at every corner: it kicks back
+0.4 to 1.7 mV more at tt, tt_cold, ss_hot, ff_cold and sf_hot, where the figure stays under
+7 mV. The extra peak comes early in precharge on the rail-to-rail cycles, when the faster
+discharge of vlat couples through the input device that is on. Every attempt that clears
+fs_cold has it, and a slower equaliser (window_node_equal_long below) keeps it, so no attempt
+of this section meets the rule at every corner. The 20 mV limit itself is judged on the
+extraction (results, Section 2).
 
-Three further sizes were run at single corners on the junction netlists (signoff sim
+Further sizes were run at single corners on the junction netlists (signoff sim
 signoff/attempts/attempt.toml --schematic -D attempt=NAME with decide or kickback and the
 corners listed). The margin at fs_cold is read as the highest buffer output at a rising CLK
 edge (cleared in the decide log), which must stay under VDD/2. It is 612 mV for window_block and
@@ -663,6 +666,15 @@ edge (cleared in the decide log), which must stay under VDD/2. It is 612 mV for 
    * - window_equal_vlat
      - MEQS and MRV at 1/0.5 um each. fs_cold decides in 43.8 ns, but the kickback is 26.2 mV at
        ff_hot.
+   * - window_node_equal_long
+     - MEQS at 0.84/1 um, the slowest equaliser that the layout can draw as two halves. fs_cold
+       decides in 43.1 ns with cleared at 137 mV and tt in 31.0 ns, and the kickback is 5.9,
+       5.3, 5.4, 6.1 and 5.6 mV at tt, ss_hot, ff_cold, sf_hot and fs_cold, still over
+       window_block at the first four.
+   * - window_node_equal_drawn
+     - MEQS at 4/0.5 um, two 2/0.5 um halves whose drain and source pads reach both latch tracks.
+       fs_cold decides in 46.7 ns, but tt takes 34.5 ns, and the kickback is 7.0, 19.1 and
+       21.3 mV at tt, ff_hot and fs_hot.
 
 ------------------------------------------------------------------
 6. Recommended core and sizing

@@ -142,7 +142,7 @@ FIRST_PART = [("while k lt 51", "while k lt 29"), ("{52 * tclk}", "{30 * tclk}")
 def first_sampler():
     """The first top level under the name phase_sampler, so the bench probes its nodes.
 
-    The edge cases are timed on it, because its slowest 10 mV decisions fall near 45 ns
+    The edge cases are timed on it, because its slowest 10 mV decisions fall near 43 ns
     at tt 27 C.
     """
     text = FIRST.read_text()
@@ -228,19 +228,19 @@ def test_schematic_decides_every_amplitude(schematic_decide):
 
 
 def test_decision_just_before_the_falling_edge_counts(netlists, tmp_path):
-    # 22 fF more on Q and QB delays the outputs to about 47.6 ns, correct at the edge
-    text = deck("decide", cell=first_sampler(), replace=[loaded(22), *FIRST_PART])
+    # 9 fF more on Q and QB delays the outputs to about 47.8 ns, correct at the edge
+    text = deck("decide", cell=first_sampler(), replace=[loaded(9), *FIRST_PART])
     figures = spice.run(text, tmp_path / "decide", TIMEOUT_S, figures=("t_decide_ns", "errors"))
-    print(f"\n27 fF on Q and QB: t_decide_ns = {figures['t_decide_ns']:.3f}")
-    assert figures["t_decide_ns"] == pytest.approx(47.6, abs=0.5)
+    print(f"\n14 fF on Q and QB: t_decide_ns = {figures['t_decide_ns']:.3f}")
+    assert figures["t_decide_ns"] == pytest.approx(47.8, abs=0.5)
     assert figures["errors"] == 0
 
 
 def test_decision_past_the_falling_edge_is_missed(netlists, tmp_path):
-    # 28 fF more pushes the slowest outputs about half a nanosecond past the edge
-    text = deck("decide", cell=first_sampler(), replace=[loaded(28), *FIRST_PART])
+    # 14 fF more pushes the slowest outputs about 0.4 ns past the edge
+    text = deck("decide", cell=first_sampler(), replace=[loaded(14), *FIRST_PART])
     figures = spice.run(text, tmp_path / "decide", TIMEOUT_S, figures=("t_decide_ns", "errors"))
-    print(f"\n33 fF on Q and QB: t_decide_ns = {figures['t_decide_ns']:.3f}, "
+    print(f"\n19 fF on Q and QB: t_decide_ns = {figures['t_decide_ns']:.3f}, "
           f"errors = {figures['errors']:.0f}")
     assert figures["t_decide_ns"] == TCLK_NS
     assert figures["errors"] > 0

@@ -325,7 +325,7 @@ def test_drawn_pmos_lengths(sampler_gds):
     gates = region(top, "poly") & region(top, "diff")
     nwell = region(top, "nwell")
     pmos, nmos = gates & nwell, gates - nwell
-    assert (pmos.count(), nmos.count()) == (22, 20)
+    assert (pmos.count(), nmos.count()) == (22, 22)
 
     # poly runs vertically in every device cell, so the gate length is the x extent
     lengths = sorted({gate.bbox().width() for gate in pmos.each()})

@@ -9,10 +9,13 @@ from kauprim import spice
 from conftest import make
 from test_schematic import INPUT_LEAD, VDD, bench, falling, rising
 
-# Latch nodes and buffer outputs at the end of precharge, volts above VSS
+# Latch nodes at the end of precharge, volts above VSS. A buffer output is low
+# below VDD/2, where the NOR SR latch switches, as the decide bench reads it.
 CLEARED = 0.060
 
-NODES = ("san", "sap", "san_buf", "sap_buf")
+LATCH   = ("san", "sap")
+BUFFERS = ("san_buf", "sap_buf")
+NODES   = LATCH + BUFFERS
 
 
 @pytest.fixture(scope="module")
@@ -44,5 +47,7 @@ def test_precharge_clears_the_core_at_fs_cold(netlists, tmp_path, sign):
     print(f"\nend of precharge at fs -40 C, sign {sign:+d}: {levels}")
 
     assert figures["winner_peak"] > VDD / 2, "the rail-to-rail decision was not taken"
-    for node in NODES:
+    for node in LATCH:
         assert abs(figures[f"{node}_end"]) < CLEARED, levels
+    for node in BUFFERS:
+        assert figures[f"{node}_end"] < VDD / 2, levels

@@ -246,9 +246,9 @@ def test_command_line_passes_a_balanced_netlist(capsys):
 # ------------------------------------------------------------------
 
 @pytest.mark.xfail(strict=True, raises=AssertionError, reason=(
-    "the window layout carries 6.889 fF of wiring on san and 6.857 fF on sap, over the 3 fF "
-    "limit, and the terminals of its device cells alone carry 3.10 fF. Every balance comparison "
-    "passes, the closest being 73.0 aF to VDD against 116.1 aF"))
+    "the window layout with the latch-node equaliser carries 8.260 fF of wiring on san and "
+    "8.223 fF on sap, over the 3 fF limit. Every balance comparison passes, the closest being "
+    "73.0 aF to VDD against 128.0 aF"))
 def test_extracted_sampler(tolerance):
     # make test extracts the sampler for the guard-ring check first, and a missing netlist
     # raises a CheckError here rather than the expected AssertionError, so it fails

@@ -45,10 +45,12 @@ TERMINALS = {"ad", "as", "pd", "ps", "nrd", "nrs", "sa", "sb", "sd", "mult"}
 
 # Changes from window_logic, each with its reason. The extracted layout adds 18 fF
 # of wiring to clkg and 4 to 9 fF to each node of the decision path, which
-# window_logic never saw.
+# window_logic never saw, and MEQS is the precharge path of the sizing study.
 FASTER_EDGE = "a faster vlat edge for the extracted latch-node load"
 FASTER_OUT  = "a faster rising output for the extracted load of san_buf, Q and QB"
 CHANGES = {
+    "xcore.xmeqs: not in window_logic": "clears the winning node, vlat and its inner node in "
+                                        "precharge at fs -40 C",
     "xbufl.xmp2: W is 2 against 1":  FASTER_OUT,
     "xbufr.xmp2: W is 2 against 1":  FASTER_OUT,
     "xcore.xmclk: W is 2 against 1": FASTER_EDGE,
@@ -218,8 +220,8 @@ def planted(tmp_path, pattern, replacement):
 
 def test_planted_width_is_reported(reference, tmp_path):
     found = planted(tmp_path, r"^(XMINP .* W=)8 ", r"\g<1>7.5 ")
-    assert differences(reference["devices"], found) == sorted([*CHANGES,
-                                                                "xcore.xminp: W is 7.5 against 8"])
+    assert sorted(differences(reference["devices"], found)) == sorted(
+        [*CHANGES, "xcore.xminp: W is 7.5 against 8"])
 
 
 def test_expression_in_a_size_fails(tmp_path):

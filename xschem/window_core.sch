@@ -209,3 +209,15 @@ C {devices/lab_pin.sym} 720 0 0 1 {name=l61 sig_type=std_logic lab=san_mid}
 C {devices/lab_pin.sym} 680 30 0 0 {name=l62 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 680 -30 0 0 {name=l63 sig_type=std_logic lab=wr}
 C {devices/lab_pin.sym} 680 0 0 0 {name=l64 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 100 0 0 {name=MEQS
+W=1
+L=0.5
+nf=1
+mult=1
+model=nfet_01v8_lvt
+spiceprefix=X
+}
+C {devices/lab_pin.sym} -20 100 0 0 {name=l53 sig_type=std_logic lab=clkg}
+C {devices/lab_pin.sym} 20 70 0 1 {name=l54 sig_type=std_logic lab=san}
+C {devices/lab_pin.sym} 20 130 0 1 {name=l55 sig_type=std_logic lab=sap}
+C {devices/lab_pin.sym} 20 100 0 1 {name=l56 sig_type=std_logic lab=VSS}

@@ -60,6 +60,7 @@ ROWS = [
         ("xbufl.MN2", "xbufr.MN2", NMOS_1, "san_buf", "san_mid", "VSS"),
         ("xbufl.MN1", "xbufr.MN1", NMOS_LATCH, "san_mid", "san", "VSS"),
         ("xcore.MEQ.a", "xcore.MEQ.b", NMOS_HALF, "dl", "clkg", "dr"),
+        ("xcore.MEQS.a", "xcore.MEQS.b", NMOS_HALF, "san", "clkg", "sap"),
         ("xcore.MRL", "xcore.MRR", NMOS_1, "san", "clkg", "VSS"),
         ("xcore.MNL", "xcore.MNR", NMOS_LATCH, "san", "sap", "VSS"),
     ]),
@@ -161,6 +162,7 @@ TWIST_HALF      = 420
 TWIST_END       = 160
 JOG_WIDTH       = 200
 TWIST_CLEAR     = 1200
+DROP_WIDTH      = 140
 
 
 @dataclass
@@ -580,22 +582,30 @@ def draw_latch(top, row, pins, record):
         x = pad.center().x
         if kind == "gate" and pad.width() > 2 * VIA1_PAD_X:
             x = pad.right - VIA1_PAD_X // 2 if x < 0 else pad.left + VIA1_PAD_X // 2
-        landings.append((net, x, pad))
+        landings.append((net, x, pad, placement.x))
         channel.add(net, x, pad.center().y)
     spans = intervals(channel, (0, 0))
     for net, span in spans.items():
         draw_track(top, channel, net, span)
 
-    # A pin that the track misses gets a met2 drop to a via on the pin.
+    # A pin that the track misses gets a met2 drop to a via on the pin. Where
+    # that drop would cross the other latch track, the pin's own met1 runs
+    # out to its track instead, on the strip's edge away from the gate.
     vias = []
     reach = VIA1_PAD_Y // 2
-    for net, x, pad in landings:
+    for net, x, pad, centre in landings:
         y = channel.y_at(net, x)
         if pad.height() > 2 * reach:
             via_y = min(max(y, pad.bottom + reach), pad.top - reach)
         else:
             via_y = pad.center().y
-        if via_y != y:
+        if crosses(channel, spans, net, x, via_y, y):
+            outer = pad.left if x < centre else pad.right - DROP_WIDTH
+            box(top, "met1", outer, min(y, pad.bottom), outer + DROP_WIDTH, max(y, pad.top))
+            x = outer + DROP_WIDTH // 2
+            via_y = y
+            box(top, "met2", x - reach, y - TRACK_WIDTH // 2, x + reach, y + TRACK_WIDTH // 2)
+        elif via_y != y:
             half, end = TRACK_WIDTH // 2, VIA1_PAD_Y // 2
             low, high = (via_y - end, y + half) if via_y < y else (y - half, via_y + end)
             box(top, "met2", x - half, low, x + half, high)
@@ -611,6 +621,15 @@ def draw_latch(top, row, pins, record):
                                        for net in tracks},
                             "spans": {net: list(spans[net]) for net in tracks},
                             "vias": vias}
+
+
+def crosses(channel, spans, net, x, via_y, y):
+    """Whether a met2 drop at x from via_y to the track at y meets another latch track."""
+    for other, (low, high) in spans.items():
+        other_y = channel.y_at(other, x)
+        if other != net and low <= x <= high and min(via_y, y) < other_y < max(via_y, y):
+            return True
+    return False
 
 
 def draw_links(top, record):

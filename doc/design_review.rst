@@ -752,13 +752,18 @@ review's failing cases and figures.
        because MRL discharges san together with vlat and dl through MPL and the closed switch.
        fs_cold makes 13 errors without wiring and 50 extracted, and a 2/0.5 um reset only
        brings this to 34 errors and slows tt.
-     - In progress in this change. A precharge path for vlat, dl and dr is chosen from the
-       attempts of the sizing study, Section 5.6, and is placed in the block's schematic and
-       layout.
+     - Met on the junction schematic, open on the extracted layout. MEQS (1/0.5 um, san to
+       sap on clkg), chosen from six recorded attempts (sizing study, Section 5.6), clears the
+       winning node, vlat and its inner node in precharge, and the junction schematic decides
+       fs_cold in 42.8 ns. It kicks back up to 1.7 mV more than the block without it at five
+       corners where the figure stays under 7 mV. The extracted layout still makes 46 errors
+       at fs_cold, where its wiring slows the decision, which the compact layout is to
+       recover.
      - tests/test_precharge.py, at fs -40 C on the block's junction schematic (san and sap
-       within 60 mV of VSS and both buffer outputs low at the end of precharge after a
-       rail-to-rail decision). The decide bench at fs_cold, pending in
-       ``phase_sampler:spec:decision_time`` and ``phase_sampler:spec:decision_errors``.
+       within 60 mV of VSS and both buffer outputs below VDD/2 at the end of precharge after
+       a rail-to-rail decision), which fails without MEQS. The decide bench at fs_cold on the
+       extracted layout, pending in ``phase_sampler:spec:decision_time`` and
+       ``phase_sampler:spec:decision_errors``.
    * - X3
      - high
      - The schematic netlists carry no junction capacitance. The block's schematic then

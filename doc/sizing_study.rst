@@ -686,7 +686,7 @@ path and logic at L = 0.5 um. Its devices are listed below. The core is drawn in
 window_core, tap_buffer and sr_latch under phase_sampler, which tests/test_window_schematic.py
 compares device by device with the window_logic netlist. The block's schematic and layout are
 built from these cells, with four devices widened for the load of the extracted layout
-(Section 6.1).
+(Section 6.1) and the latch-node equaliser MEQS of Section 5.6 added.
 
 .. list-table::
    :header-rows: 1
@@ -717,6 +717,10 @@ built from these cells, with four devices widened for the load of the extracted 
    * - MRL, MRR
      - 1 / 0.5
      - reset the latch nodes, at L = 0.5 um for fs_cold
+   * - MEQS (block only)
+     - 1 / 0.5
+     - joins san and sap in precharge, so that the winning node, vlat and the inner node behind
+       the closed switch clear through both resets at fs_cold (Section 5.6)
    * - MWLP, MWRP and MWLN, MWRN
      - 0.42 / 0.5 each
      - the inverters that gate the switches from the buffers' first-inverter outputs
@@ -736,12 +740,14 @@ built from these cells, with four devices widened for the load of the extracted 
 The decision at tt_cold, ss_cold and sf_cold and the stretch rows remain out of reach (Section
 5.4) and stay in signoff/pending. The fs_cold decision had 8.1 ns of margin on the schematic
 without junction capacitance. With junction capacitance window_logic makes 9 errors there and the
-block's schematic 13, and the extracted layout misses it as well (Section 6.1).
+block's schematic 13, and with MEQS the block's schematic decides it in 42.8 ns, while the
+extracted layout still misses it (Section 6.1 and results, Section 2).
 
 6.1 Sizes for the extracted layout
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-The block's schematic takes window_logic's sizes with the four changes listed below. Each was
+The block's schematic takes window_logic's sizes with the four changes listed below, and adds
+MEQS (Section 5.6). Each size change was
 made to meet the benches on the extracted netlist, which gives each latch node 6.9 fF of wiring,
 san_mid and sap_mid 6.3 fF, dl and dr 7.9 fF, Q and QB 8.5 fF and clkg 18.3 fF (signoff extract of
 the window layout). The changes are the ones that tests/test_window_schematic.py lists.
@@ -756,8 +762,9 @@ the window layout). The changes are the ones that tests/test_window_schematic.py
      - Reason
    * - MCKN
      - 2 / 0.5
-     - 4 / 0.5
-     - clkg reaches 60 mV of VSS 2.82 ns after CLK at tt 27 C on the extracted netlist
+     - 5 / 0.5
+     - clkg reaches 60 mV of VSS 2.64 ns after CLK at tt 27 C on the extracted netlist with
+       MEQS, whose gates load clkg (4 / 0.5 gave 3.03 ns)
    * - MCLK
      - 1 / 0.5
      - 2 / 0.5
@@ -799,36 +806,37 @@ san_mid and sap_mid. None of the intermediate layouts is kept in the repository.
      - tt, tt_hot, ss_hot, ff_hot, fs_hot
 
 The block's schematic was run on the junction netlist, written by make netlists, with signoff sim
-signoff/phase_sampler.toml decide kickback power offset --schematic -j 3 --out
-build/block-schematic. Its figures at every corner are listed below in the notation of Section
-5.2 (columns Cj), beside the figures that the study gave for the earlier schematic netlist in
-xschem's LVS format, which carries no junction capacitance (columns Cj = 0). The study gave no
-other figures for that netlist.
+signoff/phase_sampler.toml decide kickback power offset --schematic -j 3, once without MEQS
+(--out build/block-schematic) and once with it (--out build/block-schematic-meqs). Its figures
+at every corner are listed below in the notation of Section 5.2, beside the figures that the
+study gave for the earlier schematic netlist in xschem's LVS format, which carries no junction
+capacitance and no MEQS (columns Cj = 0). The study gave no other figures for that netlist.
 
-=======  ======  ========  ======  ======  ========
-\        Cj                        Cj = 0
--------  ------------------------  ----------------
-Corner   Decide  Kickback  Supply  Decide  Kickback
-=======  ======  ========  ======  ======  ========
-tt       29.5    4.6       0.67    24.4
-tt_cold  26 err  1.2       (0.17)
-tt_hot   16.9    11.2      0.87
-ss_cold  50 err  0.3       (0.10)
-ss_hot   30.5    5.0       0.72
-ff_cold  36.5    4.1       0.60
-ff_hot   14.2    20.7      1.29            29.5
-sf_cold  50 err  0.4       (0.05)
-sf_hot   36.7    5.7       0.66
-fs_cold  13 err  5.7       0.65    4 err
-fs_hot   24.5    26.8      1.68            33.9
-=======  ======  ========  ======  ======  ========
+=======  ======  ========  ======  ======  ========  ======  ======  ========
+\        Cj, without MEQS          Cj, with MEQS             Cj = 0
+-------  ------------------------  ------------------------  ----------------
+Corner   Decide  Kickback  Supply  Decide  Kickback  Supply  Decide  Kickback
+=======  ======  ========  ======  ======  ========  ======  ======  ========
+tt       29.5    4.6       0.67    30.8    6.3       0.70    24.4
+tt_cold  26 err  1.2       (0.17)  28 err  1.6       (0.19)
+tt_hot   16.9    11.2      0.87    17.5    10.9      0.91
+ss_cold  50 err  0.3       (0.10)  50 err  0.3       (0.11)
+ss_hot   30.5    5.0       0.72    31.8    5.6       0.76
+ff_cold  36.5    4.1       0.60    38.0    5.8       0.63
+ff_hot   14.2    20.7      1.29    14.5    19.9      1.32            29.5
+sf_cold  50 err  0.4       (0.05)  50 err  0.3       (0.05)
+sf_hot   36.7    5.7       0.66    38.5    6.6       0.69
+fs_cold  13 err  5.7       0.65    42.8    5.5       0.72    4 err
+fs_hot   24.5    26.8      1.68    25.0    25.4      1.73            33.9
+=======  ======  ========  ======  ======  ========  ======  ======  ========
 
-The offset at tt is 9.11 mV sigma with a spread of -24.4 to +30.3 mV over 40 samples. With
-junction capacitance the block decides at the same seven corners as window_logic, and at fs_cold
-it makes 13 errors against 4 without it. Its schematic kickback of 26.8 mV at fs_hot and 20.7 mV
-at ff_hot is over the 20 mV limit, while the extracted netlist gives 17.1 mV and 15.7 mV, because
-the wiring on clkg and vlat slows the vlat edge that couples into the inputs. Only the extracted
-figures are signed off.
+The offset at tt over 40 samples is 9.11 mV sigma with a spread of -24.4 to +30.3 mV without
+MEQS, and 9.41 mV with a spread of -25.1 to +31.4 mV with it. With junction capacitance and
+without MEQS the block decides at the same seven corners as window_logic and makes 13 errors at
+fs_cold, against 4 without junction capacitance. With MEQS it decides at eight corners, fs_cold
+among them. Its schematic kickback of 25.4 mV at fs_hot is over the 20 mV limit, while the
+extracted netlist gives 15.7 mV (results, Section 2), because the wiring on clkg and vlat slows
+the vlat edge that couples into the inputs. Only the extracted figures are signed off.
 
 The attempts of Section 5.2 that were not run again carry no junction capacitance. Going by
 window_logic and pmos_matched, their decision times are optimistic and their kickback

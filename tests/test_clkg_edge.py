@@ -32,14 +32,13 @@ class EdgeMissed(AssertionError):
 
 
 # The corners of the check, and the figures of the window layout where it misses. MCKN
-# is drawn as two 2 um halves, and 18 fF of wiring sits on clkg.
+# is drawn as two 2.5 um halves, and 18 fF of wiring and the gates of MEQS sit on clkg.
 #   name       process  temp  res/cap  missed
 CORNERS = [
     ("tt",      "tt",   27,  None,    None),
-    ("ss_cold", "ss",  -40,  "high",
-     "t_clkg_ns = 3.46 and v_clkg_mv = 92.0 on the extracted window layout"),
+    ("ss_cold", "ss",  -40,  "high",  None),
     ("fs_cold", "fs",  -40,  None,
-     "t_clkg_ns = 10.12 and v_clkg_mv = 502.2 on the extracted window layout"),
+     "t_clkg_ns = 8.78 and v_clkg_mv = 477.7 on the extracted window layout"),
     ("ff_hot",  "ff",   85,  "low",   None),
 ]
 

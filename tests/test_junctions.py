@@ -87,7 +87,10 @@ def test_three_finger_pmos(areas):
 
 def test_every_netlisted_device_carries_areas():
     make("netlists")
-    for path in sorted((BUILD / "netlist").glob("*.spice")):
+    drawn = sorted((ROOT / "xschem").glob("*.sch"))
+    assert drawn
+    for schematic in drawn:
+        path = BUILD / "netlist" / f"{schematic.stem}.spice"
         text = path.read_text().replace("\n+", " ")
         for line in text.splitlines():
             if line.startswith("X") and "sky130_fd_pr__" in line and "fet_" in line:

@@ -64,7 +64,7 @@ DEVICES = {
         ("MCKP", "pfet", "clkg", "CLK",  "VDD",  "VDD", 2,    0.35),
     ],
     "phase_sampler": [
-        ("MCKN", "nfet", "clkg", "CLK",  "VSS",  "VSS", 4,    0.5),
+        ("MCKN", "nfet", "clkg", "CLK",  "VSS",  "VSS", 5,    0.5),
         ("MCKP", "pfet", "clkg", "CLK",  "VDD",  "VDD", 1,    0.5),
     ],
     "strongarm_sampler": [
@@ -95,6 +95,7 @@ DEVICES = {
         ("MRL",  "nfet", "san",  "clkg",    "VSS",  "VSS", 1,    0.5),
         ("MRR",  "nfet", "sap",  "clkg",    "VSS",  "VSS", 1,    0.5),
         ("MEQ",  "nfet", "dl",   "clkg",    "dr",   "VSS", 1,    0.5),
+        ("MEQS", "nfet", "san",  "clkg",    "sap",  "VSS", 1,    0.5),
         ("MWLP", "pfet", "wl",   "sap_mid", "VDD",  "VDD", 0.42, 0.5),
         ("MWLN", "nfet", "wl",   "sap_mid", "VSS",  "VSS", 0.42, 0.5),
         ("MWRP", "pfet", "wr",   "san_mid", "VDD",  "VDD", 0.42, 0.5),

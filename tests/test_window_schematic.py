@@ -54,7 +54,7 @@ CHANGES = {
     "xbufl.xmp2: W is 2 against 1":  FASTER_OUT,
     "xbufr.xmp2: W is 2 against 1":  FASTER_OUT,
     "xcore.xmclk: W is 2 against 1": FASTER_EDGE,
-    "xmckn: W is 4 against 2":       "the clkg driver is sized for the extracted clkg load",
+    "xmckn: W is 5 against 2":       "the clkg driver is sized for the extracted clkg load",
     "xsr.xmpa1: W is 2 against 1":   FASTER_OUT,
     "xsr.xmpa2: W is 2 against 1":   FASTER_OUT,
     "xsr.xmpb1: W is 2 against 1":   FASTER_OUT,

@@ -26,6 +26,7 @@ PMOS_SMALL  = DeviceSize("pfet_01v8_lvt", 0.42, 0.5)
 PMOS_GATE   = DeviceSize("pfet_01v8_lvt", 1.0,  0.5)
 PMOS_LOGIC  = DeviceSize("pfet_01v8_lvt", 2.0,  0.5)
 NMOS_LATCH  = DeviceSize("nfet_01v8_lvt", 2.0,  0.5)
+NMOS_CLOCK  = DeviceSize("nfet_01v8_lvt", 2.5,  0.5)
 NMOS_1      = DeviceSize("nfet_01v8_lvt", 1.0,  0.5)
 NMOS_HALF   = DeviceSize("nfet_01v8_lvt", 0.5,  0.5)
 NMOS_SMALL  = DeviceSize("nfet_01v8_lvt", 0.42, 0.5)
@@ -67,7 +68,7 @@ ROWS = [
     ("logic_n", "VSS", [
         ("xsr.MNA1", "xsr.MNB1", NMOS_LATCH, "Q", "san_buf", "VSS"),
         ("xsr.MNA2", "xsr.MNB2", NMOS_LATCH, "Q", "QB", "VSS"),
-        ("MCKN.a", "MCKN.b", NMOS_LATCH, "clkg", "CLK", "VSS"),
+        ("MCKN.a", "MCKN.b", NMOS_CLOCK, "clkg", "CLK", "VSS"),
     ]),
     ("logic_p", "VDD", [
         ("xsr.MPA1", "xsr.MPB1", PMOS_LOGIC, "pa", "san_buf", "VDD"),

@@ -755,7 +755,7 @@ review's failing cases and figures.
      - Met on the junction schematic, open on the extracted layout. MEQS (1/0.5 um, san to
        sap on clkg), chosen from six recorded attempts (sizing study, Section 5.6), clears the
        winning node, vlat and its inner node in precharge, and the junction schematic decides
-       fs_cold in 42.8 ns. It kicks back up to 1.7 mV more than the block without it at five
+       fs_cold in 42.2 ns. It kicks back up to 1.7 mV more than the block without it at five
        corners where the figure stays under 7 mV. The extracted layout still makes 46 errors
        at fs_cold, where its wiring slows the decision, which the compact layout is to
        recover.

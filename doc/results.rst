@@ -59,28 +59,31 @@ zero hides a band of inverted decisions at large inputs.
 2. Figures of the window layout
 ------------------------------------------------------------------
 
-The tables below come from one run of make signoff on the change that built the window core
-and its layout, on 8 cores, taken from its values file by python -m kauprim.results. The block
-is the window core of the sizing study, Section 6, with the sizes of its Section 6.1. Its latch
-nodes carry 6.89 and 6.86 fF of wiring and clkg 18.3 fF. The 10 mV decision passes at tt,
-tt_hot, ss_hot, ff_hot and fs_hot, where the project rows decision_time_met and
+The tables below come from the sign-off run of .ci/run on a fresh clone of the change that added
+the latch-node equaliser, pinned to 2 cores, taken from its values file by python -m
+kauprim.results. The block is the window core of the sizing study, Section 6, with the sizes of
+its Section 6.1 and the equaliser MEQS of its Section 5.6. Its latch nodes carry 8.26 and
+8.22 fF of wiring (kauprim.checks.symmetry on the netlist of signoff extract). The 10 mV decision
+passes at tt, tt_hot, ss_hot, ff_hot and fs_hot, where the project rows decision_time_met and
 decision_errors_met hold it, and the offset and kickback rows pass wherever the specification
 holds them.
 
 .. include:: results_tables.rst
 
 The supply row has no column, because signoff writes no value for a row that has none at some
-corner. The power bench gives 1.118 uA at tt, 1.369 uA at tt_hot, 1.157 uA at ss_hot and
-1.852 uA at ff_hot, which supply_current_met holds, and 2.298 uA at fs_hot, over the 2 uA limit
-(build/signoff/phase_sampler/spec/power/fs_hot/run.log of the same run). At the six corners
-where the decision fails, Q and QB miss all 20 toggles while 0.028 uA (sf_cold) to 1.04 uA
-(sf_hot) is drawn. Every one of the 40 offset samples trips (unresolved = 0).
+corner. The power bench gives SUPPLY_TEXT, which supply_current_met holds, and FSHOT uA at
+fs_hot, over the 2 uA limit (build/signoff/phase_sampler/spec/power/CORNER/run.log of the same
+run). At tt_cold, ss_cold, sf_cold and sf_hot, Q and QB miss all 20 toggles while UNTOGGLED is
+drawn. UNRESOLVED_TEXT
 
 The missed corners fail for two reasons. At the cold corners the latch regenerates too slowly
-at 0.6 V (sizing study, Section 5.4). At ff_cold and sf_hot the wiring of the decision path
-and the junctions of the device cells take the margin, and at tt they add about 20 ns to the
-schematic's 24.4 ns (sizing study, Section 6.1). The area is 1157 um2 against the stretch row's 400 um2, because each device sits in one
-of four mirrored rows, each in its own guard ring, with channels for its wiring.
+at 0.6 V (sizing study, Section 5.4). At ff_cold, sf_hot and fs_cold the junction schematic
+decides (sizing study, Section 6.1), and the wiring of the decision path and the terminals of
+the device cells take the margin: MEQS cleared the precharge at fs_cold, but the extracted
+layout still makes 46 errors there, and its own terminals add about 1.4 fF to each latch node,
+which costs 2.5 ns at tt and 2.7 ns at ss_hot against the window layout without it. The area
+is 1157 um2 against the stretch row's 400 um2, because each device sits in one of four mirrored
+rows, each in its own guard ring, with channels for its wiring.
 
 The table below compares the window layout with the first layout, whose figures came from a
 run of .ci/run on a fresh clone of commit 8eb75ae.

@@ -740,7 +740,7 @@ built from these cells, with four devices widened for the load of the extracted 
 The decision at tt_cold, ss_cold and sf_cold and the stretch rows remain out of reach (Section
 5.4) and stay in signoff/pending. The fs_cold decision had 8.1 ns of margin on the schematic
 without junction capacitance. With junction capacitance window_logic makes 9 errors there and the
-block's schematic 13, and with MEQS the block's schematic decides it in 42.8 ns, while the
+block's schematic 13, and with MEQS the block's schematic decides it in 42.2 ns, while the
 extracted layout still misses it (Section 6.1 and results, Section 2).
 
 6.1 Sizes for the extracted layout
@@ -806,8 +806,9 @@ san_mid and sap_mid. None of the intermediate layouts is kept in the repository.
      - tt, tt_hot, ss_hot, ff_hot, fs_hot
 
 The block's schematic was run on the junction netlist, written by make netlists, with signoff sim
-signoff/phase_sampler.toml decide kickback power offset --schematic -j 3, once without MEQS
-(--out build/block-schematic) and once with it (--out build/block-schematic-meqs). Its figures
+signoff/phase_sampler.toml decide kickback power offset --schematic, once without MEQS
+(--out build/block-schematic) and once with it and MCKN at 5/0.5 um (--out
+build/block-schematic-meqs). Its figures
 at every corner are listed below in the notation of Section 5.2, beside the figures that the
 study gave for the earlier schematic netlist in xschem's LVS format, which carries no junction
 capacitance and no MEQS (columns Cj = 0). The study gave no other figures for that netlist.
@@ -817,25 +818,25 @@ capacitance and no MEQS (columns Cj = 0). The study gave no other figures for th
 -------  ------------------------  ------------------------  ----------------
 Corner   Decide  Kickback  Supply  Decide  Kickback  Supply  Decide  Kickback
 =======  ======  ========  ======  ======  ========  ======  ======  ========
-tt       29.5    4.6       0.67    30.8    6.3       0.70    24.4
-tt_cold  26 err  1.2       (0.17)  28 err  1.6       (0.19)
-tt_hot   16.9    11.2      0.87    17.5    10.9      0.91
-ss_cold  50 err  0.3       (0.10)  50 err  0.3       (0.11)
-ss_hot   30.5    5.0       0.72    31.8    5.6       0.76
-ff_cold  36.5    4.1       0.60    38.0    5.8       0.63
-ff_hot   14.2    20.7      1.29    14.5    19.9      1.32            29.5
-sf_cold  50 err  0.4       (0.05)  50 err  0.3       (0.05)
-sf_hot   36.7    5.7       0.66    38.5    6.6       0.69
-fs_cold  13 err  5.7       0.65    42.8    5.5       0.72    4 err
-fs_hot   24.5    26.8      1.68    25.0    25.4      1.73            33.9
+tt       29.5    4.6       0.67    30.6    6.2       0.71    24.4
+tt_cold  26 err  1.2       (0.17)  28 err  1.5       (0.20)
+tt_hot   16.9    11.2      0.87    17.4    11.1      0.92
+ss_cold  50 err  0.3       (0.10)  50 err  0.3       (0.12)
+ss_hot   30.5    5.0       0.72    31.7    5.6       0.77
+ff_cold  36.5    4.1       0.60    37.9    5.7       0.64
+ff_hot   14.2    20.7      1.29    14.4    20.2      1.33            29.5
+sf_cold  50 err  0.4       (0.05)  50 err  0.4       (0.05)
+sf_hot   36.7    5.7       0.66    38.5    6.5       0.70
+fs_cold  13 err  5.7       0.65    42.2    5.5       0.73    4 err
+fs_hot   24.5    26.8      1.68    24.9    26.4      1.74            33.9
 =======  ======  ========  ======  ======  ========  ======  ======  ========
 
 The offset at tt over 40 samples is 9.11 mV sigma with a spread of -24.4 to +30.3 mV without
-MEQS, and 9.41 mV with a spread of -25.1 to +31.4 mV with it. With junction capacitance and
+MEQS, and 9.43 mV with a spread of -25.2 to +31.4 mV with it. With junction capacitance and
 without MEQS the block decides at the same seven corners as window_logic and makes 13 errors at
 fs_cold, against 4 without junction capacitance. With MEQS it decides at eight corners, fs_cold
-among them. Its schematic kickback of 25.4 mV at fs_hot is over the 20 mV limit, while the
-extracted netlist gives 15.7 mV (results, Section 2), because the wiring on clkg and vlat slows
+among them. Its schematic kickback of 26.4 mV at fs_hot and 20.2 mV at ff_hot is over the 20 mV
+limit, while the extracted netlist gives 17.1 mV and 15.4 mV (results, Section 2), because the wiring on clkg and vlat slows
 the vlat edge that couples into the inputs. Only the extracted figures are signed off.
 
 The attempts of Section 5.2 that were not run again carry no junction capacitance. Going by

@@ -59,9 +59,8 @@ zero hides a band of inverted decisions at large inputs.
 2. Figures of the window layout
 ------------------------------------------------------------------
 
-The tables below come from the sign-off run of .ci/run on a fresh clone of the change that added
-the latch-node equaliser, pinned to 2 cores, taken from its values file by python -m
-kauprim.results. The block is the window core of the sizing study, Section 6, with the sizes of
+The tables below come from the sign-off run of .ci/run on a fresh clone of commit 7e41392, pinned
+to 2 cores, taken from its values file by python -m kauprim.results. The block is the window core of the sizing study, Section 6, with the sizes of
 its Section 6.1 and the equaliser MEQS of its Section 5.6. Its latch nodes carry 8.26 and
 8.22 fF of wiring (kauprim.checks.symmetry on the netlist of signoff extract). The 10 mV decision
 passes at tt, tt_hot, ss_hot, ff_hot and fs_hot, where the project rows decision_time_met and
@@ -71,10 +70,18 @@ holds them.
 .. include:: results_tables.rst
 
 The supply row has no column, because signoff writes no value for a row that has none at some
-corner. The power bench gives SUPPLY_TEXT, which supply_current_met holds, and FSHOT uA at
-fs_hot, over the 2 uA limit (build/signoff/phase_sampler/spec/power/CORNER/run.log of the same
-run). At tt_cold, ss_cold, sf_cold and sf_hot, Q and QB miss all 20 toggles while UNTOGGLED is
-drawn. UNRESOLVED_TEXT
+corner. The power bench gives 1.197 uA at tt, 1.455 uA at tt_hot, 1.240 uA at ss_hot,
+1.083 uA at ff_cold, 1.944 uA at ff_hot and 1.202 uA at fs_cold, which supply_current_met
+holds, and 2.397 uA at fs_hot, over the 2 uA limit (build/signoff/phase_sampler/spec/power/
+CORNER/run.log of the same run). At tt_cold, ss_cold, sf_cold and sf_hot, Q and QB miss all
+20 toggles while 0.028 uA (sf_cold) to 1.104 uA (sf_hot) is drawn. Every one of the 40 offset samples trips (unresolved = 0).
+
+The offset rows pass with less margin than before the equaliser: 11.43 mV sigma against
+8.063 mV, and a spread of -34.61 to +33.95 mV. The layout draws MEQS as two mirrored 0.5/0.5 um
+halves, each with its own mismatch, while the junction schematic's single 1/0.5 um device gives
+9.43 mV (sizing study, Section 6.1). A probe layout with 0.5/1 um halves gave 9.63 mV, but
+decided in 47.97 ns at tt and 49.03 ns at ss_hot (signoff sim offset decide on its extraction,
+not kept), so the shorter halves stay until the compact layout returns the decision margin.
 
 The missed corners fail for two reasons. At the cold corners the latch regenerates too slowly
 at 0.6 V (sizing study, Section 5.4). At ff_cold, sf_hot and fs_cold the junction schematic
@@ -82,55 +89,66 @@ decides (sizing study, Section 6.1), and the wiring of the decision path and the
 the device cells take the margin: MEQS cleared the precharge at fs_cold, but the extracted
 layout still makes 46 errors there, and its own terminals add about 1.4 fF to each latch node,
 which costs 2.5 ns at tt and 2.7 ns at ss_hot against the window layout without it. The area
-is 1157 um2 against the stretch row's 400 um2, because each device sits in one of four mirrored
+is 1171 um2 against the stretch row's 400 um2, because each device sits in one of four mirrored
 rows, each in its own guard ring, with channels for its wiring.
 
-The table below compares the window layout with the first layout, whose figures came from a
-run of .ci/run on a fresh clone of commit 8eb75ae.
+The table below compares the window layout with and without MEQS and the first layout. The
+first layout's figures came from a run of .ci/run on a fresh clone of commit 8eb75ae, and the
+window layout's without MEQS from make signoff on commit e5adaaf.
 
 .. list-table::
    :header-rows: 1
-   :widths: 22 26 26 26
+   :widths: 20 20 20 20 20
 
    * - Figure
      - First layout
      - Window layout
+     - With MEQS
      - Limit
    * - decision_time, corners met
      - none (100 ns at all 11)
      - 5, from 20.3 ns (ff_hot) to 45.5 ns (ss_hot)
+     - 5, from 21.2 ns (ff_hot) to 48.2 ns (ss_hot)
      - 50 ns
    * - decision_errors
      - 12 (ff_hot) to 50
      - 0 at 5 corners, 10 to 50 at 6
+     - 0 at 5 corners, 12 to 50 at 6
      - 0
    * - offset_sigma at tt
      - 435.5 mV
      - 8.063 mV
+     - 11.43 mV
      - 12 mV
    * - offset_spread at tt
      - -908.2 to +1705 mV
      - -22.58 to +25.80 mV
+     - -34.61 to +33.95 mV
      - -36 to +36 mV
    * - offset_extra_turns at tt
      - 0 to 2
      - 0
      - 0
+     - 0
    * - supply_current, corners met
      - none
      - 4, from 1.118 to 1.852 uA
+     - 6, from 1.083 to 1.944 uA
      - 2 uA
    * - kickback, worst corner
      - 1.186 mV (ff_hot)
      - 17.09 mV (fs_hot)
+     - 17.10 mV (fs_hot)
      - 20 mV
    * - area
      - 707.2 um2
      - 1157 um2
+     - 1171 um2
      - 400 um2 (stretch)
    * - wiring on san and sap
      - 13.79 and 13.80 fF
      - 6.889 and 6.857 fF
+     - 8.260 and 8.223 fF
      - 3 fF
 
 ------------------------------------------------------------------
@@ -139,7 +157,7 @@ run of .ci/run on a fresh clone of commit 8eb75ae.
 
 Each bench was compared once with a calculation of its own, in tests/test_benches.py, on the
 schematic or on a stand-in with a known answer at tt 27 C. The results below were printed by
-``pytest -s tests/test_benches.py`` on the benches of this change.
+``pytest -s tests/test_benches.py`` on the junction netlists of the block with MEQS.
 
 .. list-table::
    :header-rows: 1
@@ -157,11 +175,17 @@ schematic or on a stand-in with a known answer at tt 27 C. The results below wer
      - crossings of the buffer and output waveforms written by the same run, in numpy, cycle
        by cycle
      - the time and verdict of each of the 50 cycles
-     - all 50 cycles decided, within 0.1 ns (24.439 ns worst), and no error
+     - all 50 cycles decided, within 0.1 ns (30.625 ns worst), and no error
    * - decide
-     - 22 fF more on Q and QB, first 28 cycles, on first_sampler, the first top level
-     - 47.6 ns, 0 errors (review B1)
-     - 47.55 ns, 0 errors
+     - 9 fF more on Q and QB, first 28 cycles, on first_sampler, the first top level, whose
+       junction netlist decides in 43.2 ns unloaded (22 fF put it at 47.6 ns without junction
+       capacitance, review B1)
+     - about 47.8 ns, 0 errors
+     - 47.82 ns, 0 errors
+   * - decide
+     - 14 fF more on Q and QB, the slowest outputs about 0.4 ns past the falling edge
+     - tclk_ns and errors
+     - 100 ns, 8 errors
    * - decide
      - a stand-in whose outputs take the input's sign at the rising edge and switch 47.6,
        49.5 or 50.5 ns after it, or 30 ns after it with the inputs reversed at 25 ns
@@ -198,5 +222,6 @@ systematic offset, which the mean in offset_spread sees (-45.63 mV at tt) and th
 offset_sigma does not (9.93 mV), so the offset entry names offset_spread. On the extracted
 netlist it also makes 9 errors at fs_hot. The clock_device_shrunk patch shrinks MCLK from
 2/0.5 um to 0.84/0.75 um, which makes 32 errors at ss_hot, against decision_time_met. The
-figures are from signoff sim on copies with each patch applied. signoff's faults check of the
-run of Section 2 catches all six faults, the three layout faults included.
+figures are from signoff sim on copies with each patch applied to the window layout without
+MEQS, and were not run again on the layout with it. signoff's faults check of the run of
+Section 2 catches all six faults, the three layout faults included.

@@ -85,17 +85,24 @@ def test_three_finger_pmos(areas):
     compare(areas, "pmos", hand_areas(3e-6, drains=2, sources=2, fingers=3))
 
 
+def missing_terms(text):
+    """Each transistor card of a netlist that lacks one of the terms, with the terms it lacks."""
+    found = []
+    for line in text.replace("\n+", " ").splitlines():
+        if line.startswith("X") and "sky130_fd_pr__" in line and "fet_" in line:
+            missing = [terminal for terminal in TERMINALS if f" {terminal}=" not in line]
+            if missing:
+                found.append((line.split()[0], missing))
+    return found
+
+
 def test_every_netlisted_device_carries_areas():
     make("netlists")
     drawn = sorted((ROOT / "xschem").glob("*.sch"))
     assert drawn
     for schematic in drawn:
         path = BUILD / "netlist" / f"{schematic.stem}.spice"
-        text = path.read_text().replace("\n+", " ")
-        for line in text.splitlines():
-            if line.startswith("X") and "sky130_fd_pr__" in line and "fet_" in line:
-                missing = [terminal for terminal in TERMINALS if f" {terminal}=" not in line]
-                assert missing == [], f"{path.name}: {line.split()[0]} lacks {missing}"
+        assert missing_terms(path.read_text()) == [], path.name
 
 
 def test_every_attempt_device_carries_areas():
@@ -104,7 +111,10 @@ def test_every_attempt_device_carries_areas():
     sources = [path for path in (ROOT / "attempts").glob("*.spice") if path.stem != "cells"]
     assert len(attempts) == len(sources)
     for path in attempts:
-        for line in path.read_text().splitlines():
-            if line.startswith("X") and "sky130_fd_pr__" in line and "fet_" in line:
-                missing = [terminal for terminal in TERMINALS if f" {terminal}=" not in line]
-                assert missing == [], f"{path.parent.name}: {line.split()[0]} lacks {missing}"
+        assert missing_terms(path.read_text()) == [], path.parent.name
+
+
+def test_card_without_areas_is_reported():
+    text = ("XM1 d g s b sky130_fd_pr__nfet_01v8_lvt L=0.5 W=1 nf=1 ad=0.29\n"
+            "+ as=0.29 pd=2.58\n")
+    assert missing_terms(text) == [("XM1", ["ps"])]

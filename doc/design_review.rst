@@ -172,8 +172,8 @@ signoff/pending that holds the item open is named.
        Section 4, finds the 10 mV decision out of reach at tt_cold, ss_cold and sf_cold for
        every recorded attempt, with a time constant of 77 ns at tt_cold for its recommended
        sizing. The specification's limit of 50 ns stands.
-     - The decide bench on the extracted window layout misses the 10 mV decision at tt_cold,
-       ss_cold, sf_cold and fs_cold with 49 or 50 errors in 50 cycles (results, Section 2).
+     - The decide bench on the extracted compact layout misses the 10 mV decision at tt_cold,
+       ss_cold, sf_cold and fs_cold with 46 to 50 errors in 50 cycles (results, Section 2).
        Sizing study, Sections 4 and 5 (hand model and core transient). Pending ``phase_sampler:spec:decision_time`` and
        ``phase_sampler:spec:decision_errors``. The core attempts are recorded in the sizing
        study, Section 5.
@@ -182,10 +182,10 @@ signoff/pending that holds the item open is named.
      - In precharge MCLK sits at VGS = 0. At fs 85 C a short MCLK leaks more than a 1 um reset
        can sink, so the latch holds its previous decision and the core draws current through
        precharge.
-     - MCLK is drawn with L = 0.5 um and W = 2 um, and the reset devices with L = 0.5 um.
-     - The decide bench on the extracted window layout decides every cycle at fs_hot and
-       ff_hot (project row decision_errors_met). The power bench reads 1.85 uA at ff_hot and
-       2.30 uA at fs_hot, over the 2 uA limit (``phase_sampler:spec:supply_current``).
+     - MCLK is drawn with L = 0.5 um and W = 1.74 um, and the reset devices with L = 0.5 um.
+     - The decide bench on the extracted compact layout decides every cycle at fs_hot and
+       ff_hot (project row decision_errors_met). The power bench reads 1.96 uA at ff_hot and
+       2.41 uA at fs_hot, over the 2 uA limit (``phase_sampler:spec:supply_current``).
    * - R3
      - high
      - A wide reset couples the falling clkg into san and sap and pulls them below VSS. The
@@ -194,9 +194,9 @@ signoff/pending that holds the item open is named.
      - Met where the decision passes. The pMOS pair reaches san and sap only through the
        window switches, MRL and MRR are 1/0.5 um, and MEQ equalises dl and dr in precharge.
      - The decide bench's 200 mV, rail-to-rail and stepped cycles make no error at tt, tt_hot,
-       ss_hot, ff_hot and fs_hot on the extracted window layout, and the offset bench finds no
-       extra turn on 40 samples at tt (results, Section 2). Pending
-       ``phase_sampler:spec:decision_errors`` at the other six corners.
+       ss_hot, ff_cold, ff_hot, sf_hot and fs_hot on the extracted compact layout, and the
+       offset bench finds no extra turn on 40 samples at tt (results, Section 2). Pending
+       ``phase_sampler:spec:decision_errors`` at the other four corners.
    * - R4
      - high
      - The NOR SR latch loads san and sap unequally according to the state it holds. At tt 27 C
@@ -258,8 +258,9 @@ signoff/pending that holds the item open is named.
        current.
      - Met at tt. The block has the pMOS pair of 8/0.35 um of the sizing study, Section 6, on
        vlat, which reaches the latch nodes through the window switches.
-     - The offset bench on the extracted window layout gives a sigma of 8.06 mV and a spread of
-       -22.58 to +25.80 mV over 40 samples at tt (results, Section 2), which sign-off now holds.
+     - The offset bench on the extracted compact layout gives a sigma of 10.39 mV and a spread
+       of -31.72 to +30.63 mV over 40 samples at tt (results, Section 2), which sign-off now
+       holds.
        Sizing study, Sections 3 to 6.
    * - R10
      - medium
@@ -306,7 +307,7 @@ The first layout was measured with decide, power, offset and kickback benches on
 netlist at all 11 corners, as recorded in Design review of the phase sampler plan, section Review
 of the first layout. Its findings F1 to F8 are given below. The failing cases and every figure in
 them are that review's, and the extracted netlist named in the state column is that of the
-window layout (results, Section 2).
+compact layout (results, Section 2).
 
 .. list-table::
    :header-rows: 1
@@ -334,10 +335,13 @@ window layout (results, Section 2).
      - high
      - clkg (17 fF of wiring, 2 um driver) falls in 31 ns at tt -40 C and stops at 0.38 V and
        0.46 V at ss -40 C and fs -40 C, so evaluation never starts there.
-     - Partly fixed. MCKN is 4/0.5 um, drawn as two 2 um halves, and clkg carries 18.3 fF of
-       wiring. On the extracted netlist clkg reaches 60 mV of VSS 2.82 ns after CLK at tt 27 C
-       and 1.89 ns at ff 85 C, and takes 3.46 ns at ss -40 C and 10.12 ns at fs -40 C.
-     - tests/test_clkg_edge.py, with ss_cold and fs_cold as listed misses. Pending
+     - Partly fixed. MCKN is 4/0.5 um, drawn as two 2 um halves, and clkg carries 15.4 fF of
+       wiring on the compact layout. On the extracted netlist clkg reaches 60 mV of VSS 2.76 ns
+       after CLK at tt 27 C and 1.86 ns at ff 85 C, and takes 3.56 ns at ss -40 C, 9.60 ns at
+       fs -40 C and 3.42 ns at fs 85 C, where the kickback holds MCKN back (sizing study,
+       Section 6.2).
+     - tests/test_clkg_edge.py, at every corner where the block decides and at ss_cold and
+       fs_cold, with ss_cold, fs_cold and fs_hot as listed misses. Pending
        ``phase_sampler:spec:decision_time`` and ``phase_sampler:spec:decision_errors`` at the
        cold corners.
    * - F3
@@ -354,17 +358,17 @@ window layout (results, Section 2).
      - The offset sigma is at least 156 mV over 40 samples, and 30 samples never trip within
        plus and minus 300 mV. Each input device carries 1 nA against 36 to 38 nA per latch half
        at tt 27 C.
-     - Fixed at tt. The pMOS pair of R9 gives a sigma of 8.06 mV, a spread of -22.58 to
-       +25.80 mV and no sample without a trip on the extracted netlist.
+     - Fixed at tt. The pMOS pair of R9 gives a sigma of 10.39 mV, a spread of -31.72 to
+       +30.63 mV and no sample without a trip on the extracted netlist.
      - The offset rows, which sign-off now holds, and the fault half_width_input, which fails
-       offset_spread (-45.63 mV).
+       offset_spread (-79.23 mV).
    * - F5
      - medium
      - At fs 85 C both latch nodes rise to 0.55 V and both buffers fire. The outputs follow
        reversed inputs while CLK is high at ff and sf 85 C, and the supply current is 2.18 uA.
      - Partly fixed. The window switches cut the pair off the latch nodes once a buffer fires,
-       and the reversal cycles pass at ff_hot and fs_hot on the extracted netlist. sf_hot makes
-       10 errors, and the supply is 2.30 uA at fs_hot.
+       and the reversal cycles pass at ff_hot, sf_hot and fs_hot on the extracted netlist. The
+       supply is 2.41 uA at fs_hot.
      - Project row decision_errors_met. Pending ``phase_sampler:spec:decision_errors`` and
        ``phase_sampler:spec:supply_current``.
    * - F6
@@ -525,7 +529,7 @@ The benches, the sizing study and the own checks were run and tried with planted
 they landed, as recorded in Design review of the phase sampler plan, section Review of the
 benches and the sizing study. Its findings B1 to B4, C1, C2 and S1 to S4 are given below. The
 failing cases and their figures are that review's. The figures of the state column come from
-the sign-off run of the extracted window layout (results, Section 2), unless a row names the
+the sign-off run of the extracted compact layout (results, Section 2), unless a row names the
 schematic.
 
 .. list-table::
@@ -568,8 +572,8 @@ schematic.
        half the toggling one at tt_cold.
      - Fixed in the power bench. It prints missing_toggles, the cycles of the window in which
        Q and QB were not complementary or did not both change, and prints i_supply_ua only when
-       that count is zero. The extracted window layout gives no supply figure at the six
-       corners where the decision fails, each with 20 missing toggles.
+       that count is zero. The extracted compact layout gives no supply figure at tt_cold,
+       ss_cold and sf_cold, each with 20 missing toggles.
      - tests/test_benches.py::test_supply_current_needs_every_toggle (a stuck stand-in, and
        one that misses only the last toggle of the window). Pending
        ``phase_sampler:spec:supply_current``.
@@ -618,7 +622,7 @@ schematic.
        offset_spread at tt (-36.89 mV), draws 2.23 uA at fs_hot and kicks back 31.6 mV at
        ff_hot.
      - Built as the window core instead (sizing study, Section 6). The extracted block kicks
-       back at most 17.1 mV (fs_hot) and decides at five corners.
+       back at most 19.5 mV (fs_hot) and decides at seven corners.
      - The core attempts are recorded in the sizing study, Section 5.2. Pending
        ``phase_sampler:spec:decision_time``. The kickback row gates every corner.
    * - S2
@@ -741,11 +745,14 @@ review's failing cases and figures.
      - The extracted block misses ff_cold (12 errors) and sf_hot (10 errors), which the
        schematic meets. With every wiring capacitance scaled to 0.4 they decide in 43.8 and
        43.0 ns, and no single group of nets wins either corner back.
-     - Open. The block keeps the window layout of single device cells in four mirrored rows,
-       and the wiring of each net is not yet held to a budget.
-     - The decide bench on the extracted layout, with ff_cold and sf_hot in pending
-       ``phase_sampler:spec:decision_time`` and ``phase_sampler:spec:decision_errors``.
-       Pending ``kauprim:check:latch_node_symmetry`` for the 3 fF limit on san and sap.
+     - Partly met. The compact layout draws the core as finger rows of the primitives that
+       share drains, and the extracted block decides ff_cold in 45.7 ns and sf_hot in
+       49.6 ns. Every net stays over the plan's wiring budget, san at 7.21 fF against 2.8 fF
+       (results, Section 3).
+     - The decide bench on the extracted layout, with ff_cold and sf_hot held by the project
+       rows decision_time_met and decision_errors_met. make wiring writes the report of each
+       net, which tests/test_wiring.py compares with the committed table. Pending
+       ``kauprim:check:latch_node_symmetry`` for the 3 fF limit on san and sap.
    * - X2
      - high
      - At fs_cold the winning latch node is still at 0.29 to 0.31 V at the end of precharge,
@@ -756,9 +763,10 @@ review's failing cases and figures.
        sap on clkg), chosen from six recorded attempts (sizing study, Section 5.6), clears the
        winning node, vlat and its inner node in precharge, and the junction schematic decides
        fs_cold in 42.2 ns. It kicks back up to 1.7 mV more than the block without it at five
-       corners where the figure stays under 7 mV. The extracted layout still makes 46 errors
-       at fs_cold, where its wiring slows the decision, which the compact layout is to
-       recover.
+       corners where the figure stays under 7 mV. The extracted compact layout still makes 46
+       errors at fs_cold. With every wiring capacitance removed it still makes 16, because
+       clkg, driven by MCKN at 4/0.5 um for the kickback at fs_hot, is still 502 mV above VSS
+       3 ns after CLK there (sizing study, Section 6.2).
      - tests/test_precharge.py, at fs -40 C on the block's junction schematic (san and sap
        within 60 mV of VSS and both buffer outputs below VDD/2 at the end of precharge after
        a rail-to-rail decision), which fails without MEQS. The decide bench at fs_cold on the
@@ -895,8 +903,9 @@ figures.
        present inverter at tt, and an AND of QL with ready adds 4.3 ns, each more than the
        5.4 ns margin at tt. The planned order of work also redrew the block four times before
        the compact layout gave margin back.
-     - Not built. The clock path is one inverter, Q and QB come straight from the SR latch,
-       and the compact layout with places for the later cells is not drawn.
+     - Not built. The clock path is one inverter and Q and QB come straight from the SR latch.
+       The compact layout gives the margin back (9.4 ns at tt and 6.5 ns at ss_hot) and keeps
+       places for the later cells beside the logic rows.
      - tests/test_clkg_edge.py, with its 3 ns limit from CLK to clkg. Pending
        ``kauprim:block:enable_standby_ready`` and ``phase_sampler:spec:decision_time``.
    * - V4

@@ -14,6 +14,9 @@ source and drain tracks on met2 below it and its gate tracks on met2 above it, a
 more than one channel is joined by a met3 trunk right of the rows. Every net is labelled once,
 on its trunk or on its track.
 
+A row can also keep only the first few contacts of each column, at its foot. The sampler's rows
+keep one, which shortens the li and met1 that run beside each gate (results, Section 3).
+
 Each row ends in a dummy finger at both ends, in the same diffusion and at the same pitch. Its gate
 is on the off rail (VSS for nfet_01v8_lvt, VDD for pfet_01v8_lvt) and both of its columns are on
 the row's source net, so the dummy is shorted. The spacings follow Magic's sky130 generators, and

@@ -56,77 +56,99 @@ offset_extra_turns holds extra_turns at zero on every mismatch sample, because t
 zero hides a band of inverted decisions at large inputs.
 
 ------------------------------------------------------------------
-2. Figures of the window layout
+2. Figures of the compact layout
 ------------------------------------------------------------------
 
-The tables below come from the sign-off run of .ci/run on a fresh clone of commit 7e41392, pinned
-to 2 cores, taken from its values file by python -m kauprim.results. The block is the window core of the sizing study, Section 6, with the sizes of
-its Section 6.1 and the equaliser MEQS of its Section 5.6. Its latch nodes carry 8.26 and
-8.22 fF of wiring (kauprim.checks.symmetry on the netlist of signoff extract). The 10 mV decision
-passes at tt, tt_hot, ss_hot, ff_hot and fs_hot, where the project rows decision_time_met and
-decision_errors_met hold it, and the offset and kickback rows pass wherever the specification
-holds them.
+The tables below come from ``signoff run signoff/phase_sampler.toml --only lock,spec -j 7
+--out build/so-full3`` on the tree of the commit that brought in the compact layout, taken from
+its values file by python -m kauprim.results. The whole run, with drc, lvs, pex and faults, was
+made on the same layout with the same sizes just before supply_current_met took in sf_hot
+(--out build/so-full2, SIGNOFF OPEN in 24 min on 7 cores), and its values file differs only by
+that one figure. The block is the window core of the sizing study, Section 6, with the
+sizes of its Section 6.1 and the equaliser MEQS of its Section 5.6. The layout keeps the four
+mirrored rows of the window layout, each in its own guard ring, and draws every core device as a
+finger row of the primitives with one contact at the foot of each column. Devices that share a
+net share their diffusion: the latch nMOS with the resets and the buffers' nMOS, the input
+devices with the window switches, and the SR latch's devices with each other. The
+core pMOS ring is the tie of their n-well and is joined to VDD only through the two VDD trunks,
+so that a later well bias can take it over. Places beside the logic rows are kept free of
+devices and met1 for the standby cells (record key reserved, tests/test_layout.py).
+
+The latch devices and the input pair are mirrored finger rows, one half on each side of the
+axis, and not the cross-coupled quad or the common-centroid and interdigitated pairs of the
+primitives, and the rows carry no dummy fingers. The mirrored rows keep the extracted balance of
+san and sap within kauprim.checks.symmetry's tolerances (76.7 aF to VDD against 119.0 aF at the
+closest). A quad or an interdigitated pair was not drawn or extracted for the block, and the
+offset rows' Monte Carlo draws device mismatch only, with no gradient across the die.
+
+The 10 mV decision passes at tt, tt_hot, ss_hot, ff_cold, ff_hot, sf_hot and fs_hot, where the
+project rows decision_time_met and decision_errors_met hold it. The margin on the 50 ns limit is
+9.43 ns at tt, 6.54 ns at ss_hot and 0.37 ns at sf_hot. The kickback row passes at all 11
+corners with 19.48 mV at fs_hot, and the offset rows pass.
 
 .. include:: results_tables.rst
 
 The supply row has no column, because signoff writes no value for a row that has none at some
-corner. The power bench gives 1.197 uA at tt, 1.455 uA at tt_hot, 1.240 uA at ss_hot,
-1.083 uA at ff_cold, 1.944 uA at ff_hot and 1.202 uA at fs_cold, which supply_current_met
-holds, and 2.397 uA at fs_hot, over the 2 uA limit (build/signoff/phase_sampler/spec/power/
-CORNER/run.log of the same run). At tt_cold, ss_cold, sf_cold and sf_hot, Q and QB miss all
-20 toggles while 0.028 uA (sf_cold) to 1.104 uA (sf_hot) is drawn. Every one of the 40 offset samples trips (unresolved = 0).
+corner. The power bench gives 1.150 uA at tt, 1.464 uA at tt_hot, 1.194 uA at ss_hot,
+1.067 uA at ff_cold, 1.960 uA at ff_hot, 1.079 uA at sf_hot and 1.322 uA at fs_cold, which
+supply_current_met holds, and 2.409 uA at fs_hot, over the 2 uA limit
+(build/so-full3/spec/power/CORNER/run.log of the same run). At tt_cold, ss_cold and sf_cold, Q
+and QB miss all 20 toggles while 0.030 uA (sf_cold) to 0.358 uA (tt_cold) is drawn. Every one
+of the 40 offset samples trips (unresolved = 0).
 
-The offset rows pass with less margin than before the equaliser: 11.43 mV sigma against
-8.063 mV, and a spread of -34.61 to +33.95 mV. The layout draws MEQS as two mirrored 0.5/0.5 um
-halves, each with its own mismatch, while the junction schematic's single 1/0.5 um device gives
-9.43 mV (sizing study, Section 6.1). A probe layout with 0.5/1 um halves gave 9.63 mV, but
-decided in 47.97 ns at tt and 49.03 ns at ss_hot (signoff sim offset decide on its extraction,
-not kept), so the shorter halves stay until the compact layout returns the decision margin.
+The offset is 10.39 mV sigma with a spread of -31.72 to +30.63 mV, against 11.43 mV and -34.61
+to +33.95 mV on the window layout. MEQS is still drawn as two mirrored 0.5/0.5 um halves.
 
-The missed corners fail for two reasons. At the cold corners the latch regenerates too slowly
-at 0.6 V (sizing study, Section 5.4). At ff_cold, sf_hot and fs_cold the junction schematic
-decides (sizing study, Section 6.1), and the wiring of the decision path and the terminals of
-the device cells take the margin: MEQS cleared the precharge at fs_cold, but the extracted
-layout still makes 46 errors there, and its own terminals add about 1.4 fF to each latch node,
-which costs 2.5 ns at tt and 2.7 ns at ss_hot against the window layout without it. The area
-is 1171 um2 against the stretch row's 400 um2, because each device sits in one of four mirrored
-rows, each in its own guard ring, with channels for its wiring.
+The missed corners fail for two reasons. At tt_cold, ss_cold and sf_cold the latch regenerates
+too slowly at 0.6 V (sizing study, Section 5.4). At fs_cold the junction schematic decides, but
+clkg is still 502 mV above VSS 3 ns after CLK, because MCKN is held at 4/0.5 um by the kickback
+at fs_hot, and the extracted block makes 46 errors (sizing study, Section 6.2). The clkg edge
+misses the 3 ns of the plan at fs_hot as well (3.42 ns), where the block still decides in
+42.9 ns. The area is 897.6 um2 against the stretch row's 400 um2: each row keeps its own guard
+ring and its channels, and the core rows stay 27.4 um wide.
 
-The table below compares the window layout with and without MEQS and the first layout. The
-first layout's figures came from a run of .ci/run on a fresh clone of commit 8eb75ae, and the
-window layout's without MEQS from make signoff on commit e5adaaf.
+The table below compares the compact layout with the window layout with and without MEQS and
+with the first layout. The first layout's figures came from a run of .ci/run on a fresh clone of
+commit 8eb75ae, the window layout's without MEQS from make signoff on commit e5adaaf, and with
+MEQS from .ci/run on a fresh clone of commit 7e41392.
 
 .. list-table::
    :header-rows: 1
-   :widths: 20 20 20 20 20
+   :widths: 20 16 16 16 16 16
 
    * - Figure
      - First layout
      - Window layout
      - With MEQS
+     - Compact layout
      - Limit
    * - decision_time, corners met
      - none (100 ns at all 11)
      - 5, from 20.3 ns (ff_hot) to 45.5 ns (ss_hot)
      - 5, from 21.2 ns (ff_hot) to 48.2 ns (ss_hot)
+     - 7, from 22.8 ns (ff_hot) to 49.6 ns (sf_hot)
      - 50 ns
    * - decision_errors
      - 12 (ff_hot) to 50
      - 0 at 5 corners, 10 to 50 at 6
      - 0 at 5 corners, 12 to 50 at 6
+     - 0 at 7 corners, 46 to 50 at 4
      - 0
    * - offset_sigma at tt
      - 435.5 mV
      - 8.063 mV
      - 11.43 mV
+     - 10.39 mV
      - 12 mV
    * - offset_spread at tt
      - -908.2 to +1705 mV
      - -22.58 to +25.80 mV
      - -34.61 to +33.95 mV
+     - -31.72 to +30.63 mV
      - -36 to +36 mV
    * - offset_extra_turns at tt
      - 0 to 2
+     - 0
      - 0
      - 0
      - 0
@@ -134,30 +156,70 @@ window layout's without MEQS from make signoff on commit e5adaaf.
      - none
      - 4, from 1.118 to 1.852 uA
      - 6, from 1.083 to 1.944 uA
+     - 7, from 1.067 to 1.960 uA
      - 2 uA
    * - kickback, worst corner
      - 1.186 mV (ff_hot)
      - 17.09 mV (fs_hot)
      - 17.10 mV (fs_hot)
+     - 19.48 mV (fs_hot)
      - 20 mV
    * - area
      - 707.2 um2
      - 1157 um2
      - 1171 um2
+     - 897.6 um2
      - 400 um2 (stretch)
    * - wiring on san and sap
      - 13.79 and 13.80 fF
      - 6.889 and 6.857 fF
      - 8.260 and 8.223 fF
+     - 7.213 and 7.203 fF
      - 3 fF
 
 ------------------------------------------------------------------
-3. Second calculations
+3. Wiring of each net
+------------------------------------------------------------------
+
+The plan gives each net of the decision path a budget of extracted wiring, every capacitance
+of the net in the netlist of signoff extract beyond the device models. make wiring writes the
+table below with python -m kauprim.checks.wiring, from the netlist of the layout of Section 2.
+Every net is over its budget.
+
+.. include:: wiring_table.rst
+
+The window layout carried 6.9 fF on san, 6.3 fF on san_mid, 8.0 fF on dl, 4.2 fF on wl,
+8.9 fF on vlat, 7.2 fF on san_buf, 8.5 fF on Q and 18.3 fF on clkg (plan, Section 8), and with
+MEQS, whose halves put their terminals on both latch nodes, 8.26 fF on san. The compact layout
+takes san to 7.21 fF, dl to 6.60 fF, vlat to 6.89 fF, san_buf to 6.20 fF, Q to 6.22 fF and
+clkg to 15.4 fF, and leaves san_mid at 6.97 fF and wl at 6.36 fF. wl couples 1.21 fF to wr, its
+partner on the twisted pair that takes each switch-gate inverter's output across the axis.
+
+The budget is not reached for three reasons. Each latch node runs on a twisted met2 pair over
+both core rows, about 18 um in all, and on an 8.7 um met3 link between them, because the core
+pMOS and nMOS each keep their own guard ring with a channel on each side. Every gate on san sits
+60 nm from the li of a contact column of another net, and san couples 1.72 fF to sap, 1.09 fF to
+clkg and 1.00 fF to san_mid. Drawing one contact at the foot of each column, in place of a
+column of contacts along the whole width, took 0.9 fF off each latch node. And san_mid, san_buf
+and clkg each reach both core rows and, for san_buf and clkg, the logic rows below them, on met3
+trunks 13 to 28 um long.
+
+Decide runs at sf_hot, the corner with the least margin, put a value on this wiring. Each run
+halved every capacitance of one group of nets in the extracted netlist of an intermediate
+compact layout, in which MPL, MEQS, MEQ, MWRN and MCLK were still device cells of Magic's
+generators and which decided sf_hot in 49.8 ns unchanged (signoff sim
+signoff/attempts/attempt.toml --schematic decide --corner sf_hot, netlists not kept). Halving
+saved 4.5 ns for san and sap, 4.0 ns for san_mid and san_buf, 2.3 ns for vlat, dl and dr,
+1.7 ns for clkg, 1.5 ns for Q and QB and 0.9 ns for wl and wr.
+
+------------------------------------------------------------------
+4. Second calculations
 ------------------------------------------------------------------
 
 Each bench was compared once with a calculation of its own, in tests/test_benches.py, on the
 schematic or on a stand-in with a known answer at tt 27 C. The results below were printed by
-``pytest -s tests/test_benches.py`` on the junction netlists of the block with MEQS.
+``pytest -s tests/test_benches.py`` on the junction netlists of the block with MEQS and the
+clock sizes of the compact layout.
 
 .. list-table::
    :header-rows: 1
@@ -170,12 +232,12 @@ schematic or on a stand-in with a known answer at tt 27 C. The results below wer
    * - offset
      - 10 mV in series with INP, then with INN, no mismatch, on the schematic
      - -10 and +10 mV
-     - -10.06 and +10.06 mV
+     - -9.961 and +9.961 mV
    * - decide
      - crossings of the buffer and output waveforms written by the same run, in numpy, cycle
        by cycle
      - the time and verdict of each of the 50 cycles
-     - all 50 cycles decided, within 0.1 ns (30.625 ns worst), and no error
+     - all 50 cycles decided, within 0.1 ns (31.950 ns worst), and no error
    * - decide
      - 9 fF more on Q and QB, first 28 cycles, on first_sampler, the first top level, whose
        junction netlist decides in 43.2 ns unloaded (22 fF put it at 47.6 ns without junction
@@ -213,15 +275,16 @@ schematic or on a stand-in with a known answer at tt 27 C. The results below wer
      - 29.999 mV
 
 ------------------------------------------------------------------
-4. Faults
+5. Faults
 ------------------------------------------------------------------
 
 The half_width_input patch draws and netlists MINP at half the width of MINN, and is entered
-twice, against offset_spread and against decision_errors_met. A half-width input device is a
-systematic offset, which the mean in offset_spread sees (-45.63 mV at tt) and the sigma in
-offset_sigma does not (9.93 mV), so the offset entry names offset_spread. On the extracted
-netlist it also makes 9 errors at fs_hot. The clock_device_shrunk patch shrinks MCLK from
-2/0.5 um to 0.84/0.75 um, which makes 32 errors at ss_hot, against decision_time_met. The
-figures are from signoff sim on copies with each patch applied to the window layout without
-MEQS, and were not run again on the layout with it. signoff's faults check of the run of
-Section 2 catches all six faults, the three layout faults included.
+twice, against offset_spread and against decision_errors_met. In the layout the left input row
+keeps two of its four MINP fingers. A half-width input device is a systematic offset, which the
+mean in offset_spread sees and the sigma in offset_sigma does not, so the offset entry names
+offset_spread, whose low end falls to -79.23 mV at tt. Against decision_errors_met it makes 8
+or 9 errors at each of the seven corners that the row holds. The clock_device_shrunk patch
+shrinks MCLK from 1.74/0.5 um to 0.84/0.75 um, which misses the decision at five of those seven
+corners against decision_time_met. The figures are from signoff's faults check of the whole
+run of Section 2 (build/so-full2), which catches all six faults, the three layout faults
+included.

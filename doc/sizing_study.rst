@@ -762,13 +762,14 @@ the window layout). The changes are the ones that tests/test_window_schematic.py
      - Reason
    * - MCKN
      - 2 / 0.5
-     - 5 / 0.5
-     - clkg reaches 60 mV of VSS 2.64 ns after CLK at tt 27 C on the extracted netlist with
-       MEQS, whose gates load clkg (4 / 0.5 gave 3.03 ns)
+     - 4 / 0.5
+     - clkg reaches 60 mV of VSS 2.76 ns after CLK at tt 27 C on the extracted compact
+       layout, and a stronger driver kicks back over 20 mV at fs_hot (Section 6.2)
    * - MCLK
      - 1 / 0.5
-     - 2 / 0.5
-     - a faster vlat edge for the wired latch nodes
+     - 1.74 / 0.5
+     - a faster vlat edge for the wired latch nodes, held under the kickback limit at fs_hot
+       (Section 6.2)
    * - buffer MP2
      - 1 / 0.5
      - 2 / 0.5
@@ -843,6 +844,51 @@ The attempts of Section 5.2 that were not run again carry no junction capacitanc
 window_logic and pmos_matched, their decision times are optimistic and their kickback
 pessimistic. The capacitance-injection probes behind the reasons above were run from a script
 that was not committed.
+
+6.2 Clock sizes for the compact layout
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The window layout was drawn with MCKN at 5/0.5 um and MCLK at 2/0.5 um. The compact layout
+(results, Section 2) draws the core as finger rows that share their drains, so vlat, dl and the
+latch nodes carry less diffusion and the vlat edge is faster. Its first extraction with those
+sizes decided ff_cold and sf_hot, but kicked back 21.9 mV at ff_hot and 22.7 mV at fs_hot
+(signoff sim decide kickback on all 11 corners, --out build/probe-compact2). The largest
+departure comes 1 to 3 ns after the rising CLK edge of a rail-to-rail cycle, while vlat rises
+under the input device that is on.
+
+The clock sizes were then run on the extracted netlist of the final layout with only the widths
+of the clock devices edited, as signoff sim signoff/attempts/attempt.toml --schematic with
+decide and kickback, and with the clkg edge bench of tests/test_clkg_edge.py at fs_hot. The
+edited devices keep the drain and source areas of the block. The results are listed below, with
+the total width of each device in um at L = 0.5 um, the kickback in mV, the decision time in ns
+and the time for clkg to reach 60 mV of VSS in ns. None of the edited netlists is kept in the
+repository.
+
+=====  =====  ===========  ===========  =========  =========  ===========
+MCKN   MCLK   Kick ff_hot  Kick fs_hot  sf_hot     ff_cold    clkg fs_hot
+=====  =====  ===========  ===========  =========  =========  ===========
+5      1.74   18.99        21.28        49.49      45.32
+5      1.6    17.87        20.39        1 error    46.43
+5      1.5    17.11        19.71        10 errors  47.32      2.88
+4.5    1.6    17.83        19.69        2 errors   46.58      3.12
+4.5    1.74   18.98        20.48        49.55                 3.14
+4      1.74   18.92        19.48        49.63      45.69      3.42
+=====  =====  ===========  ===========  =========  =========  ===========
+
+The bottom row is the block (sign-off run of results, Section 2). No pair of sizes meets all
+three of the 20 mV kickback at fs_hot, the decision at sf_hot and clkg within 60 mV of VSS
+3 ns after CLK at fs_hot. The kickback and the clkg edge both follow the strength of MCKN,
+because a faster clkg edge turns MCLK on sooner, and MCLK below 1.74 um loses the decision at
+sf_hot. The block keeps the decision at sf_hot and the kickback row, and its clkg edge at
+fs_hot, where it still decides in 42.9 ns, is a listed miss of tests/test_clkg_edge.py. A
+clkg with less wiring (15.4 fF against the plan's 7.3 fF) would speed both edges, so the
+choice is to be made again on the next extraction.
+
+At fs_cold the extracted block makes 46 errors, while the junction schematic decides there in
+42.2 ns. The same decide runs with capacitances of the extracted netlist removed give 32 errors
+without those on clkg, 24 without those on san and sap, 33 without those on vlat, dl and dr,
+and 16 without any. clkg is still 502 mV above VSS 3 ns after CLK at fs_cold, so the clock
+driver sized for the kickback at fs_hot costs that corner before the wiring does.
 
 ------------------------------------------------------------------
 7. Input-pair width

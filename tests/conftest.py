@@ -22,6 +22,24 @@ def stand_in(tmp_path, lines, code=0):
     return str(script)
 
 
+def netlist_with_lines(tmp_path, source, lines):
+    """A copy of a case netlist with lines added before .ends."""
+    text = source.read_text()
+    assert ".ends" in text
+    copy = tmp_path / source.name
+    copy.write_text(text.replace(".ends", "\n".join([*lines, ".ends"])))
+    return copy
+
+
+def edited_copy(tmp_path, source, old, new):
+    """A copy of a case file in tmp_path with one piece of text replaced, which must be found."""
+    text = source.read_text()
+    assert old in text
+    copy = tmp_path / source.name
+    copy.write_text(text.replace(old, new))
+    return copy
+
+
 def make(target):
     subprocess.run(["make", "-C", str(ROOT), target], check=True, capture_output=True, text=True)
 

@@ -31,15 +31,24 @@ class EdgeMissed(AssertionError):
     """clkg is not within the band of VSS by the end of the window."""
 
 
-# The corners of the check, and the figures of the window layout where it misses. MCKN
-# is drawn as two 2.5 um halves, and 18 fF of wiring and the gates of MEQS sit on clkg.
+# The corners of the check: every corner where the extracted block decides, and ss_cold and
+# fs_cold, the slowest corners of the clock inverter. MCKN is drawn as two 2 um halves, sized
+# with the kickback at fs_hot, and 15.4 fF of wiring sits on clkg. Where the edge misses, the
+# figures of the compact layout are given.
 #   name       process  temp  res/cap  missed
 CORNERS = [
     ("tt",      "tt",   27,  None,    None),
-    ("ss_cold", "ss",  -40,  "high",  None),
-    ("fs_cold", "fs",  -40,  None,
-     "t_clkg_ns = 8.78 and v_clkg_mv = 477.7 on the extracted window layout"),
+    ("tt_hot",  "tt",   85,  None,    None),
+    ("ss_cold", "ss",  -40,  "high",
+     "t_clkg_ns = 3.56 and v_clkg_mv = 102.3 on the extracted compact layout"),
+    ("ss_hot",  "ss",   85,  "high",  None),
+    ("ff_cold", "ff",  -40,  "low",   None),
     ("ff_hot",  "ff",   85,  "low",   None),
+    ("sf_hot",  "sf",   85,  None,    None),
+    ("fs_cold", "fs",  -40,  None,
+     "t_clkg_ns = 9.60 and v_clkg_mv = 502.4 on the extracted compact layout"),
+    ("fs_hot",  "fs",   85,  None,
+     "t_clkg_ns = 3.42 and v_clkg_mv = 130.1 on the extracted compact layout"),
 ]
 
 

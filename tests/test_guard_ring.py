@@ -10,7 +10,7 @@ from kauprim.checks.layout_nets import CheckError
 from kauprim.layout import primitives
 from kauprim.layout.tech import LABELS, LAYERS, TAP_WIDTH, label
 
-from conftest import ROOT
+from conftest import ROOT, edited_copy
 
 CASES = ROOT / "tests" / "cases" / "guard_ring"
 RINGS = CASES / "rings.toml"
@@ -40,15 +40,6 @@ def run_main(tmp_path, capsys, name="demo_ptap_ring", change=None):
     code = guard_ring.main(["--gds", str(gds), "--netlist", str(CASES / f"{name}.spice"),
                             "--rings", str(RINGS), "--cell", name])
     return code, capsys.readouterr().out.splitlines()
-
-
-def edit(tmp_path, source, old, new):
-    """A copy of a case file in tmp_path with one piece of text replaced."""
-    text = source.read_text()
-    assert old in text
-    copy = tmp_path / source.name
-    copy.write_text(text.replace(old, new))
-    return copy
 
 
 def erase(layout, cell, layer_name, window):
@@ -238,15 +229,15 @@ def test_supply_in_two_pieces_fails(tmp_path):
 
 
 def test_ring_net_not_a_port_fails(tmp_path):
-    netlist = edit(tmp_path, CASES / "demo_ptap_ring.spice", ".subckt demo_ptap_ring VSS out ref",
-                   ".subckt demo_ptap_ring out ref")
+    netlist = edited_copy(tmp_path, CASES / "demo_ptap_ring.spice",
+                          ".subckt demo_ptap_ring VSS out ref", ".subckt demo_ptap_ring out ref")
     failures, _ = run(tmp_path, netlist=netlist)
     assert failures == ["ring mirror_n: VSS is not a port of the extracted demo_ptap_ring"]
 
 
 @pytest.mark.parametrize("count", [5, 7])
 def test_listed_gate_count_must_match(tmp_path, count):
-    rings = edit(tmp_path, RINGS, "gates = 6", f"gates = {count}")
+    rings = edited_copy(tmp_path, RINGS, "gates = 6", f"gates = {count}")
     failures, _ = run(tmp_path, rings=rings)
     assert failures == [f"ring mirror_n: no closed ptap ring around {count} gates, so it is "
                         f"missing or open"]

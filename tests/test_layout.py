@@ -244,6 +244,63 @@ def test_device_cell_layers_and_size(device_folder, size):
 
 
 # ------------------------------------------------------------------
+# Finger rows
+# ------------------------------------------------------------------
+
+@pytest.mark.parametrize("part", sampler.finger_rows(), ids=lambda part: part.name)
+def test_finger_cell_pads(part):
+    layout = db.Layout()
+    cell, pads = sampler.finger_cell(layout, part)
+    gates = region(cell, "poly") & region(cell, "diff")
+    assert gates.count() == part.gates
+    assert {gate.bbox().width() for gate in gates.each()} == {round(part.l * 1000)}
+    assert {gate.bbox().height() for gate in gates.each()} == {round(part.w * 1000)}
+    assert (len(pads.gates), len(pads.columns)) == (part.gates, part.gates + 1)
+
+    # one contact on each column and on each gate head
+    assert region(cell, "licon").count() == 2 * part.gates + 1
+
+    # every pad lies on its own contacts and no two pads touch
+    metal, contacts = region(cell, "met1").merged(), region(cell, "mcon")
+    assert metal.count() == 2 * part.gates + 1
+    for pad in pads.gates + pads.columns:
+        assert not contacts.interacting(db.Region(pad)).is_empty()
+
+
+def test_run_must_fit_its_fingers():
+    with pytest.raises(LayoutError, match="3 gates and 3 columns do not fit"):
+        sampler.run("left", "right", "nfet_01v8_lvt", 1, 0.5, ["VSS", "san", "VSS"],
+                    [("MNL", "MNR", "sap")] * 3)
+
+
+@pytest.mark.parametrize("kind, w, l, message", [
+    ("pfet_01v8_lvt", 1, 0.3, "below the pMOS minimum"),
+    ("nfet_01v8_lvt", 0.4, 0.5, "below the kit minimum"),
+    ("nokit_fet", 1, 0.5, "kind must be one of"),
+])
+def test_fingers_refuse_sizes_the_kit_refuses(kind, w, l, message):
+    with pytest.raises(LayoutError, match=message):
+        sampler.Fingers(kind, w, l, 2)
+
+
+def test_neighbouring_gates_share_one_pad():
+    layout = db.Layout()
+    gates = [("MPA", "MPB", "san_buf"), ("MPA", "MPB", "san_buf"), ("MPC", "MPD", "QB")]
+    entry = sampler.run("left", "right", "pfet_01v8_lvt", 2, 0.5, ["VDD", "pa", "VDD", "Q"], gates)
+    placement = sampler.expand(entry, 0, False)
+    _, pads = sampler.finger_cell(layout, entry.fingers)
+    found = sampler.placement_pads(placement, pads)
+    assert [(kind, net, bar) for kind, net, _, bar in found] == [
+        ("gate", "san_buf", True), ("gate", "QB", False),
+        ("column", "VDD", False), ("column", "VDD", False), ("column", "Q", False)]
+    assert found[0][2] == pads.gates[0] + pads.gates[1]
+
+    # the right half takes the mirrored nets, and pb stays internal too
+    right = sampler.placement_pads(sampler.expand(entry, 1, False), pads)
+    assert [net for _, net, _, _ in right] == ["sap_buf", "Q", "VDD", "VDD", "QB"]
+
+
+# ------------------------------------------------------------------
 # Floorplan
 # ------------------------------------------------------------------
 
@@ -288,11 +345,13 @@ def test_device_placements_mirror_symmetric(sampler_gds):
 def test_record_pairs_left_and_right(sampler_record):
     devices = {device["name"]: device for device in sampler_record["devices"]}
     for _, _, half in sampler.ROWS:
-        for left_name, right_name, *_ in half:
+        for entry in half:
+            left_name, right_name = entry.name if isinstance(entry, sampler.Run) else entry[:2]
             left, right = devices[left_name], devices[right_name]
             assert (left["x"], left["y"], left["cell"]) == (-right["x"], right["y"], right["cell"])
-            for terminal in ("drain", "gate", "source"):
-                assert sampler.MIRROR.get(left[terminal], left[terminal]) == right[terminal]
+            assert len(left["pins"]) == len(right["pins"])
+            for (kind, net), (partner_kind, partner) in zip(left["pins"], right["pins"]):
+                assert (kind, sampler.MIRROR.get(net, net)) == (partner_kind, partner)
 
 
 def inside(outer, inner):
@@ -325,12 +384,26 @@ def test_drawn_pmos_lengths(sampler_gds):
     gates = region(top, "poly") & region(top, "diff")
     nwell = region(top, "nwell")
     pmos, nmos = gates & nwell, gates - nwell
-    assert (pmos.count(), nmos.count()) == (22, 22)
+    assert (pmos.count(), nmos.count()) == (28, 24)
 
     # poly runs vertically in every device cell, so the gate length is the x extent
     lengths = sorted({gate.bbox().width() for gate in pmos.each()})
     assert lengths[0] >= 350, lengths
     assert {gate.bbox().width() for gate in nmos.each()} == {500}
+
+
+def test_reserved_places_hold_no_devices(sampler_gds, sampler_record):
+    layout, top = top_cell(sampler_gds)
+    places = sampler_record["reserved"]
+    assert set(places) == set(sampler.RESERVED)
+    for name, boxes in places.items():
+        assert len(boxes) == 2 and boxes[0] == [-boxes[1][2], boxes[1][1], -boxes[1][0],
+                                                 boxes[1][3]], name
+        for corners in boxes:
+            place = db.Region(db.Box(*corners))
+            assert db.Box(*corners).area() >= (4000 * 7000), name
+            for layer in ("nwell", "diff", "tap", "poly", "licon", "li", "mcon", "met1"):
+                assert (region(top, layer) & place).is_empty(), (name, layer)
 
 
 def test_mirror_nets_take_mirrored_tracks(sampler_record):
@@ -413,19 +486,23 @@ def test_channel_depth_follows_the_outermost_track():
 # Errors of the floorplan and its command line
 # ------------------------------------------------------------------
 
-def test_row_width_must_centre_on_the_grid():
+@pytest.mark.parametrize("widths", [(1005, 1000), (1000, 1005)])
+def test_unequal_halves_keep_the_axis_gap_centred(widths):
     layout = db.Layout()
-    top = layout.create_cell("probe")
     cells = {}
     placements = []
-    for name, width in (("left", 1005), ("right", 1000)):
+    for name, width in zip(("left", "right"), widths):
         size = DeviceSize("nfet_01v8_lvt", width / 1000, 0.15)
         outline = db.Box(0, 0, width, 2000)
         cells[size] = (layout.create_cell(size.name),
                        Terminals(outline, outline, outline, outline, outline))
-        placements.append(sampler.Placement(name, size, "VSS", "VSS", "VSS", name == "right"))
-    with pytest.raises(LayoutError, match=f"row probe is {2005 + sampler.AXIS_GAP} nm wide"):
-        sampler.draw_row(top, cells, "probe", "VSS", placements, 0, {}, {}, {})
+        pins = [("gate", "VSS"), ("source", "VSS"), ("drain", "VSS")]
+        placements.append(sampler.Placement(name, size, pins, [name], name == "right"))
+    sampler.place(cells, "probe", placements)
+    drawn = [cells[placement.part][1].bbox.transformed(placement.transform)
+             for placement in placements]
+    assert (drawn[0].right, drawn[1].left) == (-sampler.AXIS_GAP // 2, sampler.AXIS_GAP // 2)
+    assert (drawn[0].width(), drawn[1].width()) == widths
 
 
 def test_port_without_wire_fails(device_folder, monkeypatch):

@@ -235,3 +235,24 @@ def test_bad_arguments_name_the_argument(build, message):
     layout = db.Layout()
     with pytest.raises(LayoutError, match=message):
         build(layout)
+
+
+# ------------------------------------------------------------------
+# Contacts at the foot of each column
+# ------------------------------------------------------------------
+
+@pytest.mark.parametrize("contacts, expected", [(None, 6), (1, 1), (2, 2), (9, 6)])
+def test_row_keeps_the_contacts_asked_for(contacts, expected):
+    layout = db.Layout()
+    cell = layout.create_cell("probe")
+    dimensions = primitives.size("nfet_01v8_lvt", 2, 0.5, "sky130A")
+    drawn = primitives.draw_row(cell, dimensions, ["a", "b"], [("M", "g")], 0, contacts)
+    cuts = db.Region(cell.shapes(layout.layer(66, 44)))
+    below_heads = cuts & db.Region(db.Box(-5000, 0, 5000, 2000))
+    assert below_heads.count() == 2 * expected
+
+    # the cuts that are kept sit at the foot, and the li and met1 pins follow them
+    lowest = min(cut.bbox().bottom for cut in below_heads.each())
+    highest = max(cut.bbox().top for cut in below_heads.each())
+    assert lowest < 300
+    assert drawn.metal_bottom < lowest and highest < drawn.column_pins[0][3]

@@ -64,7 +64,7 @@ DEVICES = {
         ("MCKP", "pfet", "clkg", "CLK",  "VDD",  "VDD", 2,    0.35),
     ],
     "phase_sampler": [
-        ("MCKN", "nfet", "clkg", "CLK",  "VSS",  "VSS", 5,    0.5),
+        ("MCKN", "nfet", "clkg", "CLK",  "VSS",  "VSS", 4,    0.5),
         ("MCKP", "pfet", "clkg", "CLK",  "VDD",  "VDD", 1,    0.5),
     ],
     "strongarm_sampler": [
@@ -83,7 +83,7 @@ DEVICES = {
         ("MTR",  "nfet", "tr",   "clkg", "VSS",  "VSS", 1,    0.15),
     ],
     "window_core": [
-        ("MCLK", "pfet", "vlat", "clkg",    "VDD",  "VDD", 2,    0.5),
+        ("MCLK", "pfet", "vlat", "clkg",    "VDD",  "VDD", 1.74, 0.5),
         ("MPL",  "pfet", "san",  "sap",     "vlat", "VDD", 0.42, 1),
         ("MPR",  "pfet", "sap",  "san",     "vlat", "VDD", 0.42, 1),
         ("MNL",  "nfet", "san",  "sap",     "VSS",  "VSS", 2,    0.5),

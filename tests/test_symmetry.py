@@ -8,7 +8,7 @@ from kauprim.checks import symmetry
 from kauprim.checks.layout_nets import CheckError
 from kauprim.sizing import SizingError
 
-from conftest import BUILD, ROOT
+from conftest import BUILD, ROOT, edited_copy, netlist_with_lines
 
 CASES     = ROOT / "tests" / "cases" / "symmetry"
 BALANCED  = CASES / "phase_sampler.spice"
@@ -27,20 +27,11 @@ def wiring(path, node="san"):
 
 
 def with_lines(tmp_path, lines, source=BALANCED):
-    """A copy of a case netlist with capacitor lines added before .ends."""
-    text = source.read_text()
-    assert ".ends" in text
-    copy = tmp_path / source.name
-    copy.write_text(text.replace(".ends", "\n".join([*lines, ".ends"])))
-    return copy
+    return netlist_with_lines(tmp_path, source, lines)
 
 
 def edit(tmp_path, old, new):
-    text = BALANCED.read_text()
-    assert old in text
-    copy = tmp_path / BALANCED.name
-    copy.write_text(text.replace(old, new))
-    return copy
+    return edited_copy(tmp_path, BALANCED, old, new)
 
 
 def without(tmp_path, net):
@@ -246,9 +237,9 @@ def test_command_line_passes_a_balanced_netlist(capsys):
 # ------------------------------------------------------------------
 
 @pytest.mark.xfail(strict=True, raises=AssertionError, reason=(
-    "the window layout with the latch-node equaliser carries 8.260 fF of wiring on san and "
-    "8.223 fF on sap, over the 3 fF limit. Every balance comparison passes, the closest being "
-    "73.0 aF to VDD against 128.0 aF"))
+    "the compact layout carries 7.213 fF of wiring on san and 7.203 fF on sap, over the 3 fF "
+    "limit. Every balance comparison passes, the closest being 76.7 aF to VDD against "
+    "119.0 aF"))
 def test_extracted_sampler(tolerance):
     # make test extracts the sampler for the guard-ring check first, and a missing netlist
     # raises a CheckError here rather than the expected AssertionError, so it fails

@@ -43,22 +43,22 @@ FIELDS = ("kind", "drain", "gate", "source", "bulk", "W", "L")
 # Drain and source terms of the kit's devices, written as expressions of W and nf
 TERMINALS = {"ad", "as", "pd", "ps", "nrd", "nrs", "sa", "sb", "sd", "mult"}
 
-# Changes from window_logic, each with its reason. The extracted layout adds 18 fF
-# of wiring to clkg and 4 to 9 fF to each node of the decision path, which
+# Changes from window_logic, each with its reason. The extracted layout adds 15 fF
+# of wiring to clkg and 6 to 7 fF to each node of the decision path, which
 # window_logic never saw, and MEQS is the precharge path of the sizing study.
-FASTER_EDGE = "a faster vlat edge for the extracted latch-node load"
+FASTER_EDGE = "a faster vlat edge for the extracted latch-node load, held by the kickback"
 FASTER_OUT  = "a faster rising output for the extracted load of san_buf, Q and QB"
 CHANGES = {
     "xcore.xmeqs: not in window_logic": "clears the winning node, vlat and its inner node in "
                                         "precharge at fs -40 C",
-    "xbufl.xmp2: W is 2 against 1":  FASTER_OUT,
-    "xbufr.xmp2: W is 2 against 1":  FASTER_OUT,
-    "xcore.xmclk: W is 2 against 1": FASTER_EDGE,
-    "xmckn: W is 5 against 2":       "the clkg driver is sized for the extracted clkg load",
-    "xsr.xmpa1: W is 2 against 1":   FASTER_OUT,
-    "xsr.xmpa2: W is 2 against 1":   FASTER_OUT,
-    "xsr.xmpb1: W is 2 against 1":   FASTER_OUT,
-    "xsr.xmpb2: W is 2 against 1":   FASTER_OUT,
+    "xbufl.xmp2: W is 2 against 1":     FASTER_OUT,
+    "xbufr.xmp2: W is 2 against 1":     FASTER_OUT,
+    "xcore.xmclk: W is 1.74 against 1": FASTER_EDGE,
+    "xmckn: W is 4 against 2":          "the clkg driver is sized for the extracted clkg load",
+    "xsr.xmpa1: W is 2 against 1":      FASTER_OUT,
+    "xsr.xmpa2: W is 2 against 1":      FASTER_OUT,
+    "xsr.xmpb1: W is 2 against 1":      FASTER_OUT,
+    "xsr.xmpb2: W is 2 against 1":      FASTER_OUT,
 }
 
 # INP - INN of each clock cycle

@@ -52,7 +52,7 @@ model=pfet_01v8_lvt
 spiceprefix=X
 }
 C {sky130_fd_pr/nfet_01v8_lvt.sym} -500 80 0 0 {name=MCKN
-W=5
+W=4
 L=0.5
 nf=1
 mult=1

@@ -18,7 +18,7 @@ C {devices/ipin.sym} -1000 -320 0 0 {name=p7 lab=sap_mid}
 C {devices/iopin.sym} -1000 -290 0 0 {name=p8 lab=VDD}
 C {devices/iopin.sym} -1000 -260 0 0 {name=p9 lab=VSS}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 -450 0 0 {name=MCLK
-W=2
+W=1.74
 L=0.5
 nf=1
 mult=1

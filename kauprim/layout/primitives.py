@@ -167,19 +167,21 @@ def left_edge(centre, width):
 
 @dataclass
 class DrawnRow:
-    top:         int
-    diff:        db.Box
-    columns:     list
-    gates:       list
-    column_pins: list
-    gate_pins:   list
+    top:          int
+    diff:         db.Box
+    columns:      list
+    gates:        list
+    column_pins:  list
+    gate_pins:    list
+    metal_bottom: int = 0
 
 
-def draw_row(cell, dimensions, columns, fingers, y0):
+def draw_row(cell, dimensions, columns, fingers, y0, contacts=None):
     """Fingers on one diffusion from y0, centred on x = 0.
 
     Every gate has its contact head above the diffusion, so the source and drain
-    columns leave downward in met1 and the gates upward.
+    columns leave downward in met1 and the gates upward. contacts, when given, keeps
+    that many licon cuts at the foot of each column and no more.
     """
     kind, width, length = dimensions.kind, dimensions.width, dimensions.length
     step = pitch(length)
@@ -193,7 +195,7 @@ def draw_row(cell, dimensions, columns, fingers, y0):
     box(cell, "diff", diff.left, diff.bottom, diff.right, diff.top)
 
     # source and drain columns
-    cut_ys = cuts(y0, y0 + width, LICON, LICON_PITCH, CUT_CLEARANCE)
+    cut_ys = cuts(y0, y0 + width, LICON, LICON_PITCH, CUT_CLEARANCE)[:contacts]
     if not cut_ys:
         raise LayoutError(f"w = {width / 1000} um leaves no room for a contact")
     li_bottom, li_top = cut_ys[0] - half_cut - LI_PAST_CUT, cut_ys[-1] + half_cut + LI_PAST_CUT
@@ -240,7 +242,8 @@ def draw_row(cell, dimensions, columns, fingers, y0):
     return DrawnRow(top=cut_top + MET1_BESIDE_CUT, diff=diff,
                     columns=list(zip(columns, xs)),
                     gates=[(device, net, x) for x, (device, net) in zip(gate_xs, fingers)],
-                    column_pins=column_pins, gate_pins=gate_pins)
+                    column_pins=column_pins, gate_pins=gate_pins,
+                    metal_bottom=mcon_ys[0] - MCON // 2 - MET1_PAST_CUT)
 
 
 # ------------------------------------------------------------------

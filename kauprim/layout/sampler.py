@@ -10,70 +10,117 @@ from pathlib import Path
 
 import klayout.db as db
 
-from .devices import DeviceSize, read_cell
-from .primitives import nwell_ring, ptap_ring
+from .devices import DeviceSize, nm, read_cell
+from .primitives import draw_row as draw_fingers
+from .primitives import nwell_ring, ptap_ring, size
 from .rings import via1, via2
-from .tech import (DBU, GRID, LAYERS, TAP_WIDTH, VIA1_PAD_X, VIA1_PAD_Y, VIA2_PAD_MET3,
-                   LayoutError, box, check_kit, label)
+from .tech import (DBU, GRID, LAYERS, MCON, MET1_PAST_CUT, TAP_WIDTH, VIA1_PAD_X, VIA1_PAD_Y,
+                   VIA2_PAD_MET3, LayoutError, box, check_kit, label)
 
 TOP = "phase_sampler"
 
-PMOS_INPUT  = DeviceSize("pfet_01v8_lvt", 8.0,  0.35)
-PMOS_SWITCH = DeviceSize("pfet_01v8_lvt", 2.0,  0.35)
-PMOS_LATCH  = DeviceSize("pfet_01v8_lvt", 0.42, 1.0)
-PMOS_HALF   = DeviceSize("pfet_01v8_lvt", 0.5,  0.5)
-PMOS_SMALL  = DeviceSize("pfet_01v8_lvt", 0.42, 0.5)
-PMOS_GATE   = DeviceSize("pfet_01v8_lvt", 1.0,  0.5)
-PMOS_LOGIC  = DeviceSize("pfet_01v8_lvt", 2.0,  0.5)
-NMOS_LATCH  = DeviceSize("nfet_01v8_lvt", 2.0,  0.5)
-NMOS_CLOCK  = DeviceSize("nfet_01v8_lvt", 2.5,  0.5)
-NMOS_1      = DeviceSize("nfet_01v8_lvt", 1.0,  0.5)
-NMOS_HALF   = DeviceSize("nfet_01v8_lvt", 0.5,  0.5)
-NMOS_SMALL  = DeviceSize("nfet_01v8_lvt", 0.42, 0.5)
+NMOS_CLOCK  = DeviceSize("nfet_01v8_lvt", 2.0, 0.5)
+PMOS_CLOCK  = DeviceSize("pfet_01v8_lvt", 0.5, 0.5)
+
+
+@dataclass(frozen=True)
+class Fingers:
+    """A finger row of the primitives: kind, finger W and L in um, and gate count."""
+    kind: str
+    w: float
+    l: float
+    gates: int
+    kit: str = "sky130A"
+
+    def __post_init__(self):
+        size(self.kind, self.w, self.l, self.kit)
+        if not isinstance(self.gates, int) or self.gates < 1:
+            raise LayoutError(f"a finger row needs at least one gate, not {self.gates!r}")
+
+    @property
+    def name(self):
+        return f"fingers_{self.kind}_w{nm(self.w, 'w')}_l{nm(self.l, 'l')}_g{self.gates}"
+
+
+@dataclass(frozen=True)
+class Run:
+    """Devices sharing one diffusion: a net for each column and (left, right, net) for each gate."""
+    name: tuple
+    fingers: Fingers
+    columns: tuple
+    gates: tuple
+
+    def __post_init__(self):
+        if len(self.columns) != self.fingers.gates + 1 or len(self.gates) != self.fingers.gates:
+            raise LayoutError(f"run {self.name[0]}: {len(self.gates)} gates and "
+                              f"{len(self.columns)} columns do not fit {self.fingers.name}")
+
+
+def run(left, right, kind, w, l, columns, gates):
+    return Run((left, right), Fingers(kind, w, l, len(gates)), tuple(columns), tuple(gates))
+
 
 MIRROR = {"san": "sap", "san_buf": "sap_buf", "san_mid": "sap_mid", "dl": "dr", "wl": "wr",
           "Q": "QB", "pa": "pb", "INP": "INN"}
 MIRROR.update({right: left for left, right in list(MIRROR.items())})
 
+# Nets joined by shared diffusion alone, which take no wire
+INTERNAL = {"pa", "pb"}
+
 # ------------------------------------------------------------------
 # Floorplan
 # ------------------------------------------------------------------
 
-# Each row lists its left half from the outer end to the axis as
-# (left name, right name, size, drain, gate, source) of the left device.
-# The right half is its mirror image with the nets of MIRROR. MCLK, MEQ and
-# the clock inverter are drawn as two halves, one on each side of the axis.
+# Each row lists its left half from the outer end to the axis. A device is
+# (left name, right name, size, drain, gate, source) of the left device, and
+# a run holds devices that share diffusion, with the nets of each column and
+# gate from left to right. The right half is the mirror image with the nets
+# of MIRROR. MCLK, MEQ, MEQS and the clock inverter are drawn as two halves,
+# one on each side of the axis.
+
+P, N = "pfet_01v8_lvt", "nfet_01v8_lvt"
 
 ROWS = [
     ("core_p", "VDD", [
-        ("DPL", "DPR", PMOS_LATCH, "VDD", "VDD", "VDD"),
-        ("xcore.MCLK.a", "xcore.MCLK.b", PMOS_GATE, "vlat", "clkg", "VDD"),
-        ("xcore.MINP", "xcore.MINN", PMOS_INPUT, "dl", "INP", "vlat"),
-        ("xcore.MWRP", "xcore.MWLP", PMOS_SMALL, "wr", "san_mid", "VDD"),
-        ("xbufl.MP2", "xbufr.MP2", PMOS_LOGIC, "san_buf", "san_mid", "VDD"),
-        ("xbufl.MP1", "xbufr.MP1", PMOS_SMALL, "san_mid", "san", "VDD"),
-        ("xcore.MSWL", "xcore.MSWR", PMOS_SWITCH, "san", "wl", "dl"),
-        ("xcore.MPL", "xcore.MPR", PMOS_LATCH, "san", "sap", "vlat"),
+        run("xbuf.pull_up.L", "xbuf.pull_up.R", P, 1, 0.5,
+            ["VDD", "san_buf", "VDD"],
+            [("xbufl.MP2", "xbufr.MP2", "san_mid"), ("xbufl.MP2", "xbufr.MP2", "san_mid")]),
+        run("xcore.clock.L", "xcore.clock.R", P, 0.87, 0.5, ["VDD", "vlat"],
+            [("xcore.MCLK.a", "xcore.MCLK.b", "clkg")]),
+        run("xcore.input.L", "xcore.input.R", P, 2, 0.35,
+            ["dl", "vlat", "dl", "vlat", "dl", "san"],
+            [("xcore.MINP", "xcore.MINN", "INP")] * 4 + [("xcore.MSWL", "xcore.MSWR", "wl")]),
+        run("xcore.switch_gate_pull_up.L", "xcore.switch_gate_pull_up.R", P, 0.42, 0.5,
+            ["wr", "VDD", "san_mid"],
+            [("xcore.MWRP", "xcore.MWLP", "san_mid"), ("xbufl.MP1", "xbufr.MP1", "san")]),
+        run("xcore.latch_pull_up.L", "xcore.latch_pull_up.R", P, 0.42, 1, ["vlat", "san"],
+            [("xcore.MPL", "xcore.MPR", "sap")]),
     ]),
     ("core_n", "VSS", [
-        ("DNL", "DNR", NMOS_1, "VSS", "VSS", "VSS"),
-        ("xcore.MWRN", "xcore.MWLN", NMOS_SMALL, "wr", "san_mid", "VSS"),
-        ("xbufl.MN2", "xbufr.MN2", NMOS_1, "san_buf", "san_mid", "VSS"),
-        ("xbufl.MN1", "xbufr.MN1", NMOS_LATCH, "san_mid", "san", "VSS"),
-        ("xcore.MEQ.a", "xcore.MEQ.b", NMOS_HALF, "dl", "clkg", "dr"),
-        ("xcore.MEQS.a", "xcore.MEQS.b", NMOS_HALF, "san", "clkg", "sap"),
-        ("xcore.MRL", "xcore.MRR", NMOS_1, "san", "clkg", "VSS"),
-        ("xcore.MNL", "xcore.MNR", NMOS_LATCH, "san", "sap", "VSS"),
+        run("xcore.switch_gate_pull_down.L", "xcore.switch_gate_pull_down.R", N, 0.42, 0.5,
+            ["VSS", "wr"],
+            [("xcore.MWRN", "xcore.MWLN", "san_mid")]),
+        run("xcore.inner_equaliser.L", "xcore.inner_equaliser.R", N, 0.5, 0.5, ["dr", "dl"],
+            [("xcore.MEQ.a", "xcore.MEQ.b", "clkg")]),
+        run("xcore.pull_down.L", "xcore.pull_down.R", N, 1, 0.5,
+            ["san_buf", "VSS", "san_mid", "VSS", "san", "VSS", "san"],
+            [("xbufl.MN2", "xbufr.MN2", "san_mid"), ("xbufl.MN1", "xbufr.MN1", "san"),
+             ("xbufl.MN1", "xbufr.MN1", "san"), ("xcore.MRL", "xcore.MRR", "clkg"),
+             ("xcore.MNL", "xcore.MNR", "sap"), ("xcore.MNL", "xcore.MNR", "sap")]),
+        run("xcore.latch_equaliser.L", "xcore.latch_equaliser.R", N, 0.5, 0.5, ["san", "sap"],
+            [("xcore.MEQS.a", "xcore.MEQS.b", "clkg")]),
     ]),
     ("logic_n", "VSS", [
-        ("xsr.MNA1", "xsr.MNB1", NMOS_LATCH, "Q", "san_buf", "VSS"),
-        ("xsr.MNA2", "xsr.MNB2", NMOS_LATCH, "Q", "QB", "VSS"),
+        run("xsr.pull_down.L", "xsr.pull_down.R", N, 2, 0.5,
+            ["VSS", "Q", "VSS"],
+            [("xsr.MNA1", "xsr.MNB1", "san_buf"), ("xsr.MNA2", "xsr.MNB2", "QB")]),
         ("MCKN.a", "MCKN.b", NMOS_CLOCK, "clkg", "CLK", "VSS"),
     ]),
     ("logic_p", "VDD", [
-        ("xsr.MPA1", "xsr.MPB1", PMOS_LOGIC, "pa", "san_buf", "VDD"),
-        ("xsr.MPA2", "xsr.MPB2", PMOS_LOGIC, "Q", "QB", "pa"),
-        ("MCKP.a", "MCKP.b", PMOS_HALF, "clkg", "CLK", "VDD"),
+        run("xsr.pull_up.L", "xsr.pull_up.R", P, 2, 0.5,
+            ["VDD", "pa", "Q"],
+            [("xsr.MPA1", "xsr.MPB1", "san_buf"), ("xsr.MPA2", "xsr.MPB2", "QB")]),
+        ("MCKP.a", "MCKP.b", PMOS_CLOCK, "clkg", "CLK", "VDD"),
     ]),
 ]
 
@@ -84,44 +131,20 @@ ROWS = [
 FLIPPED = {"core_n", "logic_n", "logic_p"}
 
 # Vertical met3 trunks join a net's tracks in different channels. A net on
-# the axis has one trunk at x = 0 or a mirrored pair. Trunks that pass
-# through the core rows stay clear of the latch tracks. The VDD pair runs
-# outside every core channel track, so it crosses none of them.
+# the axis has one trunk at x = 0 or a mirrored pair. clkg runs from the
+# clock inverter up the axis to both core rows.
 
 TRUNKS = {
-    "CLK": [0],
-    "Q": [-2100], "QB": [2100],
-    "san_buf": [-4900], "sap_buf": [4900],
-    "dl": [-4200], "dr": [4200],
-    "san_mid": [-6000], "sap_mid": [6000],
-    "wr": [-7700], "wl": [7700],
-    "VDD": [-11400, 11400],
+    "clkg": [0],
+    "CLK": [-1200, 1200],
+    "Q": [-3000], "QB": [3000],
+    "san_mid": [-4700], "sap_mid": [4700],
+    "wr": [-5600], "wl": [5600],
+    "dl": [-7900], "dr": [7900],
+    "san_buf": [-6970], "sap_buf": [6970],
     "VSS": [-8400, 8400],
-    "clkg": [-2800, 2800],
+    "VDD": [-11400, 11400],
 }
-
-# A trunk listed here joins only the channels of the rows given. The inner
-# clkg pair carries clkg from core_n on to the clock inverter, so the logic
-# tracks stay short.
-
-TRUNK_ROWS = {
-    ("clkg", -2800): {"core_n", "logic_n", "logic_p"},
-    ("clkg", 2800):  {"core_n", "logic_n", "logic_p"},
-}
-
-# These gates land through a via stack on a trunk of their own net at their
-# own x, which joins only GATE_TRUNK_ROWS. The outer clkg trunks thus carry
-# the gates of MCLK down to core_n, and clkg needs no track in the gate
-# channel of core_p.
-
-DIRECT_GATES    = {"xcore.MCLK.a", "xcore.MCLK.b"}
-GATE_TRUNK_ROWS = {"core_p", "core_n"}
-
-# The input pair is far taller than the devices between its halves, so
-# those devices take their gates to an inner channel just past their own
-# heads. Their gate stubs and trunks then stay short.
-
-TALL_DEVICES = {"xcore.MINP", "xcore.MINN"}
 
 # The nets of the decision path take the tracks nearest the devices, in
 # this order, and the ring net takes the track nearest its ring.
@@ -129,17 +152,32 @@ TALL_DEVICES = {"xcore.MINP", "xcore.MINN"}
 FIRST_TRACKS = ("san_mid", "dl", "wl", "vlat")
 
 # san and sap take no channel. In each core row they run on a twisted pair
-# of met2 tracks over the devices, with track 0 through the centre of the
-# named pin of the cross-coupled device next to the axis, and a met3 link
-# on each side joins the two rows. The rows take turns at the met1 side of
-# the crossover, so the totals of san and sap stay equal.
+# of met2 tracks over the devices, with track 0 at the height given from
+# the diffusion edge that faces the other core row, and a met3 link on each
+# side joins the two rows. The rows take turns at the met1 side of the
+# crossover, so the totals of san and sap stay equal.
 
 LATCH_NETS = ("san", "sap")
 LATCH_ROWS = {
-    # row       pin of track 0   (left, right) track of each net
-    "core_p":  ("drain",         {"san": (0, 1), "sap": (1, 0)}),
-    "core_n":  ("gate",          {"san": (3, 0), "sap": (0, 3)}),
+    # row       track 0 (nm)   (left, right) track of each net
+    "core_p":  (210,           {"san": (0, 1), "sap": (1, 0)}),
+    "core_n":  (-1350,         {"san": (1, 0), "sap": (0, 1)}),
 }
+
+# Only the nMOS core row ties its sources straight to its ring. The sources
+# of the core pMOS take a VDD track, so that their ring stays the well tie.
+
+TAP_ROWS = {"core_n"}
+
+# The core rings take no track to their sides. The trunks of the ring net
+# join each through a via stack, so a later well bias can cut the core
+# pMOS well away from VDD at its two trunks alone.
+
+TRUNK_TIES = {"core_p", "core_n"}
+
+# Places kept for the standby cells, beside the rows named
+
+RESERVED = {"standby": "logic_n", "clock_gate": "logic_p"}
 
 PORTS = ["CLK", "INP", "INN", "Q", "QB", "VDD", "VSS"]
 
@@ -164,15 +202,17 @@ TWIST_END       = 160
 JOG_WIDTH       = 200
 TWIST_CLEAR     = 1200
 DROP_WIDTH      = 140
+RESERVE_CLEAR   = 900
+RESERVE_MIN     = 4000
 
 
 @dataclass
 class Placement:
+    """A device or run in a row, with the (kind, net) of each of its pads."""
     name: str
-    size: DeviceSize
-    drain: str
-    gate: str
-    source: str
+    part: object
+    pins: list
+    devices: list
     mirrored: bool
     flipped: bool = False
     x: int = 0
@@ -193,7 +233,6 @@ class Channel:
     direction: int
     pins: dict = field(default_factory=dict)
     tracks: dict = field(default_factory=dict)
-    placed: dict = field(default_factory=dict)
 
     def add(self, net, x, y):
         self.pins.setdefault(net, []).append((x, y))
@@ -216,17 +255,40 @@ def expand_rows():
     for row, ring_net, half in ROWS:
         left, right = [], []
         flipped = row in FLIPPED
-        for left_name, right_name, size, drain, gate, source in half:
-            left.append(Placement(left_name, size, drain, gate, source, False, flipped))
-            nets = (MIRROR.get(net, net) for net in (drain, gate, source))
-            right.append(Placement(right_name, size, *nets, True, flipped))
+        for entry in half:
+            for side in (0, 1):
+                placement = expand(entry, side, flipped)
+                (right if side else left).append(placement)
         rows.append((row, ring_net, left + right[::-1]))
     return rows
 
 
+def expand(entry, side, flipped):
+    """The placement of one half of a device or run, with the right half's nets mirrored."""
+    def net(name):
+        return MIRROR.get(name, name) if side else name
+
+    if isinstance(entry, Run):
+        pins = [("gate", net(gate[2])) for gate in entry.gates]
+        pins += [("column", net(column)) for column in entry.columns]
+        devices = [gate[side] for gate in entry.gates]
+        return Placement(entry.name[side], entry.fingers, pins, devices, bool(side), flipped)
+    names, size, drain, gate, source = entry[:2], entry[2], *entry[3:]
+    pins = [("gate", net(gate)), ("source", net(source)), ("drain", net(drain))]
+    return Placement(names[side], size, pins, [names[side]], bool(side), flipped)
+
+
 def device_sizes():
-    sizes = {placement.size for _, _, row in expand_rows() for placement in row}
+    """Device cells that Magic must draw."""
+    sizes = {placement.part for _, _, row in expand_rows() for placement in row
+             if isinstance(placement.part, DeviceSize)}
     return sorted(sizes, key=lambda size: size.name)
+
+
+def finger_rows():
+    parts = {placement.part for _, _, row in expand_rows() for placement in row
+             if isinstance(placement.part, Fingers)}
+    return sorted(parts, key=lambda part: part.name)
 
 
 # ------------------------------------------------------------------
@@ -236,8 +298,8 @@ def device_sizes():
 def intervals(channel, ring_sides):
     spans = {}
     for net, pins in channel.pins.items():
-        xs = [x for x, _ in pins] + trunks(net, channel.row, channel.placed)
-        if net == channel.ring_net:
+        xs = [x for x, _ in pins] + TRUNKS.get(net, [])
+        if net == channel.ring_net and channel.row not in TRUNK_TIES:
             xs += list(ring_sides)
         spans[net] = (min(xs) - TRACK_MARGIN, max(xs) + TRACK_MARGIN)
     return spans
@@ -313,17 +375,18 @@ def build(folder, kit="sky130A"):
     top = layout.create_cell(TOP)
 
     cells = {size: read_cell(layout, folder, size) for size in device_sizes()}
+    cells.update({part: finger_cell(layout, part) for part in finger_rows()})
     record = {"devices": [], "rings": [], "channels": [], "tracks": {}, "trunks": {}, "ports": {},
               "latch": {}}
     trunk_spans, twists = {}, {}
-    placed = gate_trunks(cells)
     y_cursor = 0
 
     for row, ring_net, placements in expand_rows():
         y_cursor = draw_row(top, cells, row, ring_net, placements, y_cursor, record, trunk_spans,
-                            twists, placed)
+                            twists)
         y_cursor -= RING_GAP
     draw_links(top, record)
+    reserve(record)
 
     for (net, x), (low, high) in sorted(trunk_spans.items()):
         half = TRUNK_WIDTH // 2
@@ -357,80 +420,144 @@ def snap(value):
     return value - value % GRID
 
 
-def gate_trunks(cells):
-    """x of each direct gate's trunk by net, wherever the placement of its row puts the gate."""
-    placed = {}
-    for row, _, placements in expand_rows():
-        if not any(placement.name in DIRECT_GATES for placement in placements):
-            continue
-        place(cells, row, placements)
-        for placement in placements:
-            if placement.name in DIRECT_GATES:
-                gate = cells[placement.size][1].gate.transformed(placement.transform)
-                placed.setdefault(placement.gate, []).append(gate.center().x)
-    return {net: sorted(xs) for net, xs in placed.items()}
+def reserve(record):
+    """Places beside the logic rows, kept free of devices and met1 for the standby cells.
 
+    The standby logic and ready flag take the pair beside logic_n, and the clock gate,
+    transmission gate, sleep switch and well bias the pair beside logic_p. Only met2
+    tracks and met3 trunks cross them.
+    """
+    rings = {ring["row"]: ring["centre_line"] for ring in record["rings"]}
+    outer = max(rings[row][2] for row in LATCH_ROWS) + TAP_WIDTH // 2
+    record["reserved"] = {}
+    for name, row in RESERVED.items():
+        left, bottom, right, top = rings[row]
+        inner = right + TAP_WIDTH // 2 + RESERVE_CLEAR
+        bottom, top = bottom - TAP_WIDTH // 2, top + TAP_WIDTH // 2
+        if outer - inner < RESERVE_MIN:
+            raise LayoutError(f"the {name} places beside {row} are {outer - inner} nm wide")
+        record["reserved"][name] = [[-outer, bottom, -inner, top], [inner, bottom, outer, top]]
+
+
+# ------------------------------------------------------------------
+# Finger rows
+# ------------------------------------------------------------------
+
+@dataclass
+class FingerPads:
+    bbox: db.Box
+    diff: db.Box
+    gates: list
+    columns: list
+
+
+# Each column keeps one contact at its foot. A full column of contacts runs li
+# and met1 beside the gate along the whole finger, which put 0.9 fF more on
+# each latch node, and at the block's currents the few hundred ohms of
+# diffusion between the contact and the far end of a finger do not matter.
+CONTACTS          = 1
+GATE_PAD_HEIGHT   = 290
+COLUMN_PAD_HEIGHT = 365
+
+
+def finger_cell(layout, part):
+    """A finger row of the primitives with a met1 pad on every column and gate head."""
+    cell = layout.create_cell(part.name)
+    dimensions = size(part.kind, part.w, part.l, part.kit)
+    columns = [f"c{index}" for index in range(part.gates + 1)]
+    fingers = [(f"g{index}", f"g{index}") for index in range(part.gates)]
+    drawn = draw_fingers(cell, dimensions, columns, fingers, 0, CONTACTS)
+
+    column_pads = []
+    for _, x, half, top in drawn.column_pins:
+        bottom = min(drawn.metal_bottom, top - COLUMN_PAD_HEIGHT)
+        pad = db.Box(x - half, bottom, x + half, top)
+        box(cell, "met1", pad.left, pad.bottom, pad.right, pad.top)
+        column_pads.append(pad)
+    gate_pads = []
+    half = MCON // 2 + MET1_PAST_CUT
+    for _, x, _, bottom in drawn.gate_pins:
+        pad = db.Box(x - half, bottom, x + half, bottom + GATE_PAD_HEIGHT)
+        box(cell, "met1", pad.left, pad.bottom, pad.right, pad.top)
+        gate_pads.append(pad)
+    return cell, FingerPads(cell.bbox(), drawn.diff, gate_pads, column_pads)
+
+
+def placement_pads(placement, terminals):
+    """(kind, net, pad, bar) of each pad in the row's frame.
+
+    Neighbouring gates on one net share a met1 bar and one pad, and a column on
+    an internal net takes no pad.
+    """
+    if isinstance(terminals, FingerPads):
+        local = terminals.gates + terminals.columns
+    else:
+        local = [terminals.gate, terminals.source, terminals.drain]
+    pads = []
+    for (kind, net), pad in zip(placement.pins, local):
+        pad = pad.transformed(placement.transform)
+        if kind == "column" and net in INTERNAL:
+            continue
+        last = pads[-1] if pads else None
+        if kind == "gate" and last and last[0] == "gate" and last[1] == net:
+            pads[-1] = (kind, net, last[2] + pad, True)
+        else:
+            pads.append((kind, net, pad, False))
+    return pads
+
+
+# ------------------------------------------------------------------
+# Rows
+# ------------------------------------------------------------------
 
 def place(cells, row, placements):
-    """Place the cells of a row about x = 0, with the source and drain diffusion edge at y = 0."""
-    widths = [cells[placement.size][1].bbox.width() for placement in placements]
-    axis = len(placements) // 2 - 1
-    axis_gap = LATCH_AXIS_GAP if row in LATCH_ROWS else AXIS_GAP
-    gaps = [axis_gap if k == axis else CELL_GAP for k in range(len(placements) - 1)] + [0]
-    total = sum(widths) + sum(gaps)
-    if total % (2 * GRID):
-        raise LayoutError(f"row {row} is {total} nm wide, which cannot be centred on the "
-                          f"{GRID} nm grid")
+    """Place each half of a row outward from the axis gap, with the diffusion edge at y = 0.
 
-    cursor = -total // 2
-    for placement, width, gap in zip(placements, widths, gaps):
-        terminals = cells[placement.size][1]
-        if placement.mirrored:
-            placement.x = cursor + terminals.bbox.right
-        else:
-            placement.x = cursor - terminals.bbox.left
-        placement.y = terminals.diff.bottom if placement.flipped else -terminals.diff.bottom
-        cursor += width + gap
+    Each half is packed from the axis, so a row whose halves differ still keeps its
+    axis gap centred on x = 0.
+    """
+    middle = len(placements) // 2
+    half_gap = (LATCH_AXIS_GAP if row in LATCH_ROWS else AXIS_GAP) // 2
+    for side, half in ((-1, placements[:middle][::-1]), (1, placements[middle:])):
+        cursor = side * half_gap
+        for placement in half:
+            terminals = cells[placement.part][1]
+            placement.x, placement.y = 0, 0
+            outline = terminals.bbox.transformed(placement.transform)
+            placement.x = cursor - outline.right if side < 0 else cursor - outline.left
+            placement.y = terminals.diff.bottom if placement.flipped else -terminals.diff.bottom
+            cursor += side * (outline.width() + CELL_GAP)
 
 
-def draw_row(top, cells, row, ring_net, placements, y_top, record, trunk_spans, twists,
-             placed=None):
-    placed = placed or {}
+def draw_row(top, cells, row, ring_net, placements, y_top, record, trunk_spans, twists):
     place(cells, row, placements)
 
-    outlines = [(placement, cells[placement.size][1].bbox) for placement in placements]
+    outlines = [(placement, cells[placement.part][1].bbox) for placement in placements]
     drawn = [bbox.transformed(placement.transform) for placement, bbox in outlines]
     below = Channel(row, ring_net, min(outline.bottom for outline in drawn), -1)
     above = Channel(row, ring_net, max(outline.top for outline in drawn), 1)
     flipped = any(placement.flipped for placement in placements)
     gate_side, pin_side = (below, above) if flipped else (above, below)
-    inner, short = inner_channel(row, ring_net, placements, drawn, gate_side)
-    channels = (below, above) if inner is None else (below, above, inner)
-    for channel in channels:
-        channel.placed = placed
+    channels = (below, above)
 
-    # pins of the channels, the latch tracks and the trunks
-    stubs, latch, direct, taps = [], [], [], []
+    # pins of the channels, the latch tracks and the ring
+    stubs, latch, taps, bars = [], [], [], []
     for placement in placements:
-        terminals = cells[placement.size][1]
-        gate_channel = inner if placement.name in short else gate_side
-        for kind, net, channel in (("gate", placement.gate, gate_channel),
-                                   ("source", placement.source, pin_side),
-                                   ("drain", placement.drain, pin_side)):
-            pad = getattr(terminals, kind).transformed(placement.transform)
+        for kind, net, pad, bar in placement_pads(placement, cells[placement.part][1]):
+            channel = gate_side if kind == "gate" else pin_side
+            if bar:
+                bars.append(pad)
             if row in LATCH_ROWS and net in LATCH_NETS:
                 latch.append((net, kind, pad, placement))
-            elif kind == "gate" and placement.name in DIRECT_GATES:
-                direct.append((placement.name, net, pad))
-            elif kind != "gate" and net == ring_net and row in LATCH_ROWS:
+            elif kind != "gate" and net == ring_net and row in TAP_ROWS:
                 taps.append(pad)
             else:
                 channel.add(net, pad.center().x, pad.top if channel.direction > 0 else pad.bottom)
                 stubs.append((net, pad, channel))
 
     # ring centre line around both channels
-    device_left = min(place.x - max(abs(bbox.left), abs(bbox.right)) for place, bbox in outlines)
-    ring_left, ring_right = device_left - RING_SIDE_CLEAR, -(device_left - RING_SIDE_CLEAR)
+    reach = max(max(-outline.left, outline.right) for outline in drawn) + RING_SIDE_CLEAR
+    ring_left, ring_right = -reach, reach
     for channel in channels:
         assign_tracks(channel, (ring_left, ring_right), twists)
 
@@ -456,15 +583,18 @@ def draw_row(top, cells, row, ring_net, placements, y_top, record, trunk_spans, 
 
     # device instances and implant bands
     for placement in placements:
-        cell = cells[placement.size][0]
+        cell = cells[placement.part][0]
         top.insert(db.CellInstArray(cell.cell_index(), placement.transform))
         record["devices"].append({
-            "name": placement.name, "cell": placement.size.name, "row": row,
+            "name": placement.name, "cell": placement.part.name, "row": row,
             "x": placement.x, "y": placement.y, "mirrored": placement.mirrored,
             "flipped": placement.flipped,
-            "w": placement.size.w, "l": placement.size.l, "kind": placement.size.kind,
-            "drain": placement.drain, "gate": placement.gate, "source": placement.source})
+            "w": placement.part.w, "l": placement.part.l, "kind": placement.part.kind,
+            "devices": list(placement.devices), "pins": [list(pin) for pin in placement.pins]})
     bands(top, cells, placements)
+    for pad in bars:
+        pad = pad.moved(0, shift)
+        box(top, "met1", pad.left, pad.bottom, pad.right, pad.top)
 
     # stubs, vias and tracks
     for net, pad, channel in stubs:
@@ -482,7 +612,6 @@ def draw_row(top, cells, row, ring_net, placements, y_top, record, trunk_spans, 
         spans = intervals(channel, (ring_left, ring_right))
         record["channels"].append({
             "row": row, "side": "below" if channel.direction < 0 else "above",
-            "inner": channel is inner,
             "tracks": {net: {"left": channel.y_at(net, -1), "right": channel.y_at(net, 1),
                              "span": list(spans[net])}
                        for net in sorted(spans)}})
@@ -490,16 +619,16 @@ def draw_row(top, cells, row, ring_net, placements, y_top, record, trunk_spans, 
             draw_track(top, channel, net, span)
             middle = snap((span[0] + span[1]) // 2)
             record["tracks"].setdefault(net, (middle, channel.y_at(net, middle)))
-            for x in trunks(net, row, placed):
+            for x in TRUNKS.get(net, []):
                 y = channel.y_at(net, x)
                 via2(top, x, y)
                 extend(trunk_spans, (net, x), y)
-            if net == channel.ring_net:
+            if net == channel.ring_net and row not in TRUNK_TIES:
                 for x in (ring_left, ring_right):
                     via1(top, x, channel.y_at(net, x))
 
-    # In the core rows the sources on the ring net drop straight onto the
-    # ring in met1, so the channels between them carry no supply track.
+    # In the nMOS core row the sources on VSS drop straight onto the ring in
+    # met1, so the channels between them carry no supply track.
     ring_y = ring_top if pin_side is above else ring_bottom
     half = VIA1_PAD_X // 2
     for pad in taps:
@@ -510,41 +639,22 @@ def draw_row(top, cells, row, ring_net, placements, y_top, record, trunk_spans, 
         else:
             box(top, "met1", x - half, ring_y, x + half, pad.bottom + 100)
 
-    # Each gate on its trunk steps down to a via2 beside its via1, because
-    # Magic does not take a via2 stacked on a via1.
-    for name, net, pad in direct:
-        x, y = pad.center().x, pad.center().y + shift
-        if x not in trunks(net, row, placed):
-            raise LayoutError(f"the gate of {name} at x = {x} is off the {net} trunks "
-                              f"{trunks(net, row, placed)}")
-        step = -STACK_STEP if pin_side.direction < 0 else STACK_STEP
+    # The ring net's trunks join a core ring through a via stack on its bottom
+    # side. The via2 steps off the via1, because Magic does not take one
+    # stacked on the other.
+    if row in TRUNK_TIES:
         half, end = TRACK_WIDTH // 2, VIA2_PAD_MET3 // 2
-        box(top, "met2", x - half, min(y, y + step) - end, x + half, max(y, y + step) + end)
-        via1(top, x, y)
-        via2(top, x, y + step)
-        extend(trunk_spans, (net, x), y + step)
+        for x in TRUNKS.get(ring_net, []):
+            box(top, "met2", x - half, ring_bottom - STACK_STEP - end, x + half, ring_bottom + end)
+            via1(top, x, ring_bottom)
+            via2(top, x, ring_bottom - STACK_STEP)
+            extend(trunk_spans, (ring_net, x), ring_bottom - STACK_STEP)
 
     if latch:
         pins = [(net, kind, pad.moved(0, shift), placement) for net, kind, pad, placement in latch]
-        draw_latch(top, row, pins, record)
+        draw_latch(top, row, pins, record, shift)
 
     return ring_bottom - TAP_WIDTH // 2
-
-
-def inner_channel(row, ring_net, placements, drawn, gate_side):
-    """The gate channel of the devices between the tall pair, and their names."""
-    tall = [placement for placement in placements if placement.name in TALL_DEVICES]
-    if len(tall) != 2:
-        return None, set()
-    reach = min(abs(placement.x) for placement in tall)
-    inside = [(placement, outline) for placement, outline in zip(placements, drawn)
-              if abs(placement.x) < reach]
-    if gate_side.direction > 0:
-        edge = max(outline.top for _, outline in inside)
-    else:
-        edge = min(outline.bottom for _, outline in inside)
-    channel = Channel(row, ring_net, edge, gate_side.direction)
-    return channel, {placement.name for placement, _ in inside}
 
 
 def extend(trunk_spans, key, y):
@@ -552,24 +662,13 @@ def extend(trunk_spans, key, y):
     trunk_spans[key] = (min(low, y), max(high, y))
 
 
-def trunks(net, row, placed=None):
-    found = [x for x in TRUNKS.get(net, []) if row in TRUNK_ROWS.get((net, x), {row})]
-    if placed and row in GATE_TRUNK_ROWS:
-        found += placed.get(net, [])
-    return found
-
-
 # ------------------------------------------------------------------
 # Latch tracks and links
 # ------------------------------------------------------------------
 
-def draw_latch(top, row, pins, record):
-    anchor_kind, tracks = LATCH_ROWS[row]
-    inner = max((placement for *_, placement in pins if not placement.mirrored),
-                key=lambda placement: placement.x)
-    anchor = next(pad for net, kind, pad, placement in pins
-                  if placement is inner and kind == anchor_kind)
-    channel = Channel(row, "", anchor.center().y - TRACK_CLEAR, 1)
+def draw_latch(top, row, pins, record, edge):
+    first, tracks = LATCH_ROWS[row]
+    channel = Channel(row, "", edge + first - TRACK_CLEAR, 1)
     channel.tracks = dict(tracks)
 
     nearest = min(abs(pad.center().x) for *_, pad, _ in pins) - VIA1_PAD_X // 2
@@ -692,7 +791,7 @@ def bands(top, cells, placements):
             continue
         region = db.Region()
         for placement in placements:
-            cell = cells[placement.size][0]
+            cell = cells[placement.part][0]
             region.insert(db.Region(cell.begin_shapes_rec(index)).transformed(placement.transform))
         if not region.is_empty():
             extent = region.bbox()

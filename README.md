@@ -5,8 +5,9 @@ them. The sampler is a window core after the modified sense-amplifier flip-flop 
 deep-subthreshold frequency-to-digital converter literature, followed by tapped buffers and a NOR
 SR latch, and runs from 0.6 V with nfet_01v8_lvt and pfet_01v8_lvt devices. Its pMOS input pair
 reaches the latch nodes through switches that the opposite buffer opens once the decision is
-taken (sizing study, Section 6). Schematics are drawn in xschem, device cells come from
-Magic's sky130 generators, and the cell is placed and wired in klayout.db.
+taken (sizing study, Section 6). Schematics are drawn in xschem. The core devices are finger
+rows of the library's primitives that share their drains, the clock inverter's device cells
+come from Magic's sky130 generators, and the cell is placed and wired in klayout.db.
 
 ## 1. Commands
 
@@ -30,7 +31,7 @@ The flow needs these tools on PATH, with the sky130A kit under `$PDK_ROOT`.
 | Tool | Used for |
 |---|---|
 | xschem | netlists of the schematics in SPICE format, with the kit's xschemrc |
-| Magic | device cells from the kit's generators |
+| Magic | the clock inverter's device cells from the kit's generators |
 | ngspice | testbenches and the schematic transients of the tests |
 | KLayout (Python module klayout) | the layout generators |
 | signoff | sign-off: DRC, LVS, extraction and the specification rows |
@@ -47,9 +48,9 @@ The repository is laid out as follows.
 | Path | Contents |
 |---|---|
 | xschem/ | schematics and symbols of the block (phase_sampler on window_core, tap_buffer and sr_latch), the standby cells en_sync and level_shifter, which the block does not use yet, the first top level (first_sampler on sampler_core) and the StrongARM comparison sampler |
-| magic/devices.tcl | device cells from the sky130 generators |
+| magic/devices.tcl | device cells from the sky130 generators, for the clock inverter |
 | kauprim/layout/ | klayout.db generators, the primitives with their demo cells, and the sampler floorplan |
-| kauprim/checks/ | the guard-ring check on a GDS and its extracted netlist, and the balance check of the extracted latch nodes |
+| kauprim/checks/ | the guard-ring check on a GDS and its extracted netlist, the balance check of the extracted latch nodes, and the report of each net's wiring against the plan's budget |
 | kauprim/spice.py | single-threaded ngspice runner for benches and studies |
 | kauprim/characterise.py | single-device characterisation that writes the device fixture |
 | kauprim/data/ | the device fixture read by the hand model |
@@ -80,10 +81,10 @@ with `rsync -rl --exclude pending ../shared/lock/ .`.
 
 ## 4. Generated files
 
-Four committed files come from the project's own generators, which are rerun whenever their
+Five committed files come from the project's own generators, which are rerun whenever their
 inputs change. Each file's first line names its generator. The tests regenerate the tt rows of
-two devices of the fixture and every model figure of the tables, and compare them with the
-committed files. The simulated columns of the sizing tables are compared with the model, not
+two devices of the fixture, every model figure of the tables and the wiring table, and compare
+them with the committed files. The simulated columns of the sizing tables are compared with the model, not
 rerun. The width tables are rerun whole by tests/test_width_study.py and compared point by point.
 `make plots` draws doc/width_study.png from the width tables, and the PNG is not committed. The
 results tables hold the figures of one sign-off run, which doc/results.rst names, and are not
@@ -95,3 +96,4 @@ rerun by the tests, because the whole run is CI's last step.
 | doc/sizing_tables.rst | `python -m kauprim.study --jobs 3` | 365 s |
 | doc/width_tables.rst | `python -m kauprim.width_study --jobs 2` | 320 s |
 | doc/results_tables.rst | `python -m kauprim.results`, from the values of the last `make signoff` | 1 s |
+| doc/wiring_table.rst | `make wiring`, which runs `python -m kauprim.checks.wiring` on the netlist of `signoff extract` | 7 s |

@@ -256,3 +256,12 @@ def test_row_keeps_the_contacts_asked_for(contacts, expected):
     highest = max(cut.bbox().top for cut in below_heads.each())
     assert lowest < 300
     assert drawn.metal_bottom < lowest and highest < drawn.column_pins[0][3]
+
+
+@pytest.mark.parametrize("contacts", [0, -1, 1.5, True])
+def test_row_refuses_a_contact_count_that_is_not_whole(contacts):
+    layout = db.Layout()
+    dimensions = primitives.size("nfet_01v8_lvt", 2, 0.5, "sky130A")
+    with pytest.raises(LayoutError, match="contacts must be a positive whole number"):
+        primitives.draw_row(layout.create_cell("probe"), dimensions, ["a", "b"], [("M", "g")],
+                            0, contacts)

@@ -173,7 +173,7 @@ class DrawnRow:
     gates:        list
     column_pins:  list
     gate_pins:    list
-    metal_bottom: int = 0
+    metal_bottom: int
 
 
 def draw_row(cell, dimensions, columns, fingers, y0, contacts=None):
@@ -195,6 +195,9 @@ def draw_row(cell, dimensions, columns, fingers, y0, contacts=None):
     box(cell, "diff", diff.left, diff.bottom, diff.right, diff.top)
 
     # source and drain columns
+    if contacts is not None and (not isinstance(contacts, int) or isinstance(contacts, bool)
+                                 or contacts < 1):
+        raise LayoutError(f"contacts must be a positive whole number, not {contacts!r}")
     cut_ys = cuts(y0, y0 + width, LICON, LICON_PITCH, CUT_CLEARANCE)[:contacts]
     if not cut_ys:
         raise LayoutError(f"w = {width / 1000} um leaves no room for a contact")

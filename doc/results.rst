@@ -202,7 +202,7 @@ pMOS and nMOS each keep their own guard ring with a channel on each side. Every 
 clkg and 1.00 fF to san_mid. Drawing one contact at the foot of each column, in place of a
 column of contacts along the whole width, took 0.9 fF off each latch node. And san_mid, san_buf
 and clkg each reach both core rows and, for san_buf and clkg, the logic rows below them, on met3
-trunks 13 to 28 um long.
+trunks about 13 to 26 um long.
 
 Decide runs at sf_hot, the corner with the least margin, put a value on this wiring. Each run
 halved every capacitance of one group of nets in the extracted netlist of an intermediate

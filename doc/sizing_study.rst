@@ -853,7 +853,7 @@ The window layout was drawn with MCKN at 5/0.5 um and MCLK at 2/0.5 um. The comp
 latch nodes carry less diffusion and the vlat edge is faster. Its first extraction with those
 sizes decided ff_cold and sf_hot, but kicked back 21.9 mV at ff_hot and 22.7 mV at fs_hot
 (signoff sim decide kickback on all 11 corners, --out build/probe-compact2). The largest
-departure comes 1 to 3 ns after the rising CLK edge of a rail-to-rail cycle, while vlat rises
+departure comes 2.0 to 3.3 ns after CLK crosses VDD/2 in a rail-to-rail cycle, while vlat rises
 under the input device that is on.
 
 The clock sizes were then run on the extracted netlist of the final layout with only the widths

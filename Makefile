@@ -12,7 +12,7 @@ CELLS    := sampler_core buffer nor_sr_latch first_sampler strongarm_sampler \
             window_core tap_buffer sr_latch phase_sampler en_sync level_shifter
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 
-.PHONY: all setup netlists attempts attempt-benches attempt-corners well-bias-divider devices layout primitives plots guard-ring wiring signoff test clean
+.PHONY: all setup netlists attempts attempt-benches attempt-corners well-bias-divider devices layout primitives plots extract guard-ring wiring signoff test clean
 
 all: layout netlists plots
 
@@ -154,8 +154,10 @@ build/primitives.stamp: $(wildcard kauprim/layout/*.py) $(SETUP)
 # Guard rings of the extracted sampler
 # ------------------------------------------------------------------
 
-guard-ring: layout netlists
+extract: layout netlists
 	signoff extract signoff/phase_sampler.toml phase_sampler
+
+guard-ring: extract
 	$(PYTHON) -m kauprim.checks.guard_ring --cell phase_sampler --rings signoff/guard_rings.toml \
 	    --gds build/gds/phase_sampler.gds --netlist build/extracted/phase_sampler.spice
 
@@ -165,7 +167,7 @@ guard-ring: layout netlists
 
 # The report exits 2 when a net is over its budget, which is a figure of the
 # design and not a failure to run, so only that code is let through.
-wiring: guard-ring
+wiring: extract
 	$(PYTHON) -m kauprim.checks.wiring --cell phase_sampler \
 	    --netlist build/extracted/phase_sampler.spice --rst doc/wiring_table.rst; \
 	    status=$$?; test $$status -eq 0 -o $$status -eq 2

@@ -33,9 +33,15 @@ class Fingers:
     kit: str = "sky130A"
 
     def __post_init__(self):
-        size(self.kind, self.w, self.l, self.kit)
+        # the kit's limits on kind, W and L
+        self.dimensions
         if not isinstance(self.gates, int) or self.gates < 1:
             raise LayoutError(f"a finger row needs at least one gate, not {self.gates!r}")
+
+    @property
+    def dimensions(self):
+        """The kind and finger size in nm, checked against the kit."""
+        return size(self.kind, self.w, self.l, self.kit)
 
     @property
     def name(self):
@@ -463,10 +469,9 @@ COLUMN_PAD_HEIGHT = 365
 def finger_cell(layout, part):
     """A finger row of the primitives with a met1 pad on every column and gate head."""
     cell = layout.create_cell(part.name)
-    dimensions = size(part.kind, part.w, part.l, part.kit)
     columns = [f"c{index}" for index in range(part.gates + 1)]
     fingers = [(f"g{index}", f"g{index}") for index in range(part.gates)]
-    drawn = draw_fingers(cell, dimensions, columns, fingers, 0, CONTACTS)
+    drawn = draw_fingers(cell, part.dimensions, columns, fingers, 0, CONTACTS)
 
     column_pads = []
     for _, x, half, top in drawn.column_pins:

@@ -923,3 +923,24 @@ figures.
        0.
      - Not built. No wake bench exists.
      - Pending ``phase_sampler:spec:wake_errors``.
+
+------------------------------------------------------------------
+10. Findings after the compact layout
+------------------------------------------------------------------
+
+The finding below was raised on the extracted compact layout.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 27 30 30
+
+   * - Id
+     - Severity
+     - Failing case
+     - State in this design
+     - Test, run or pending row
+   * - T1
+     - high
+     - No 10 mV decision on ss and sf below 85 C, fs at 0 to 50 C, tt at 0 C.
+     - Open. Forward well bias decides everywhere, but breaks kickback and supply when hot.
+     - Pending ``phase_sampler:spec:decision_time_between``.

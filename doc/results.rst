@@ -107,14 +107,12 @@ misses the 3 ns of the plan at fs_hot as well (3.42 ns), where the block still d
 42.9 ns. The area is 897.6 um2 against the stretch row's 400 um2: each row keeps its own guard
 ring and its channels, and the core rows stay 27.4 um wide.
 
-Between the corners' temperatures the 10 mV decision holds only on ff, and on tt from 27 C
-up. The project rows decision_time_between and decision_errors_between judge it at 0 and 27 C
-on every process, with each corner's resistance and capacitance, and are pending, while
+The project rows decision_time_between and decision_errors_between judge the 10 mV decision at 0
+and 27 C on every process, with each corner's resistance and capacitance, and are pending, while
 decision_time_between_met and decision_errors_between_met hold ff at both. The table below gives
 the decide bench's worst time in ns, or the errors in 50 cycles where any is made, from
 ``signoff sim signoff/phase_sampler.toml decide --corner tt,ss_hot,ff_hot,sf_hot,fs_hot --at
-temp=0,27,50,70 -j 8`` on the layout of this section, with the 85 C column from
-build/so-full3.
+temp=0,27,50,70 -j 8`` on the layout of this section, with the 85 C column from build/so-full3.
 
 =======  ======  ======  ======  ======  ======
 Process  0 C     27 C    50 C    70 C    85 C
@@ -133,14 +131,11 @@ buffer that fired is also still above VDD/2 at the next rising edge, so a repeat
 well. On fs the latch nodes rise together to about 0.55 V before the slow latch nMOS splits
 them, both buffers fire and Q and QB are both low when CLK falls.
 
-Decide runs on copies of the extracted netlist with single devices resized or the wells tied to
-ideal sources (signoff sim --schematic, copies not kept) bound what the circuit can reach. None
-of the sizings tried, an input pair of 12 or 16 um, a clock inverter pMOS three times as wide,
-buffer first pMOS 2.4 times as wide or latch pMOS at L = 0.5 um, decides ss or sf at 27 C. With
-every n-well and p-well forward biased by 0.6 V the block decides at all 25 points of the table,
-and by 0.45 V at all but ss and sf at 0 C, but at 85 C the same bias kicks back 28 to 34 mV and
-draws 3.6 to 8.9 uA at ff_hot and fs_hot. The decision between the corners therefore needs a
-well bias that is strong when cold and falls away when hot, which the block does not have.
+Forward bias of every n-well and p-well from ideal sources, on copies of the extracted netlist
+(signoff sim --schematic, copies not kept), decides all 25 points of the table at 0.6 V and all
+but ss and sf at 0 C at 0.45 V, but at 85 C the same bias kicks back 28 to 34 mV and draws 3.6
+to 8.9 uA at ff_hot and fs_hot. The decision between the corners therefore needs a well bias
+that is strong when cold and falls away when hot, which the block does not have.
 
 The table below compares the compact layout with the window layout with and without MEQS and
 with the first layout. The first layout's figures came from a run of .ci/run on a fresh clone of

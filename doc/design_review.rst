@@ -928,7 +928,7 @@ figures.
 10. Findings after the compact layout
 ------------------------------------------------------------------
 
-The finding below was raised on the extracted compact layout.
+The findings below were raised on the extracted compact layout.
 
 .. list-table::
    :header-rows: 1
@@ -944,3 +944,9 @@ The finding below was raised on the extracted compact layout.
      - No 10 mV decision on ss and sf below 85 C, fs at 0 to 50 C, tt at 0 C.
      - Open. Forward well bias decides everywhere, but breaks kickback and supply when hot.
      - Pending ``phase_sampler:spec:decision_time_between``.
+   * - T2
+     - high
+     - Offset sigma of 13.76 mV at ff_hot and 49.67 mV at fs_hot, as both buffers fire on the
+       common-mode rise.
+     - Open. NOR-gated switches stall the nodes, and a wider latch nMOS loses sf_hot.
+     - Pending ``phase_sampler:spec:offset_sigma_corners``.

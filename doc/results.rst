@@ -7,7 +7,8 @@ Results
 ------------------------------------------------------------------
 
 signoff runs four benches of benches/ on the extracted netlist of phase_sampler at the 11
-corners of the specification, and on 40 mismatch samples at tt for the offset rows. Each bench
+corners of the specification, and on 40 mismatch samples at tt for the offset rows and at ff_hot
+and fs_hot for the project rows offset_sigma_corners and offset_spread_corners. Each bench
 is a plain ngspice deck that takes vdd, tclk_ns and vcm_frac from signoff, drives CLK with 2 ns
 edges and loads Q and QB with 5 fF each. A wrong or late decision is a failing figure and never
 voids the run. The benches are listed below.
@@ -84,7 +85,7 @@ offset rows' Monte Carlo draws device mismatch only, with no gradient across the
 The 10 mV decision passes at tt, tt_hot, ss_hot, ff_cold, ff_hot, sf_hot and fs_hot, where the
 project rows decision_time_met and decision_errors_met hold it. The margin on the 50 ns limit is
 9.43 ns at tt, 6.54 ns at ss_hot and 0.37 ns at sf_hot. The kickback row passes at all 11
-corners with 19.48 mV at fs_hot, and the offset rows pass.
+corners with 19.48 mV at fs_hot. The offset rows pass at tt and fail at ff_hot and fs_hot.
 
 .. include:: results_tables.rst
 
@@ -98,6 +99,33 @@ of the 40 offset samples trips (unresolved = 0).
 
 The offset is 10.39 mV sigma with a spread of -31.72 to +30.63 mV, against 11.43 mV and -34.61
 to +33.95 mV on the window layout. MEQS is still drawn as two mirrored 0.5/0.5 um halves.
+
+The offset rows hold wherever the block decides, so the same 40 seeds were run at the seven
+corners where it decides. The table below gives the sigma and the spread (mean minus and plus
+three sigma) in mV. The tt, ff_hot and fs_hot figures come from the whole run ``signoff run
+signoff/phase_sampler.toml -j 4 --out build/so-37``, and the others from ``signoff sim
+signoff/phase_sampler.toml offset --corner tt_hot,ss_hot,ff_cold,sf_hot --samples 40 -j 4 --out
+build/before-37-off``, both on the layout of this section.
+
+=======  =====  ===============
+Corner   Sigma  Spread
+=======  =====  ===============
+tt       10.39  -31.72 to 30.63
+tt_hot   10.60  -32.36 to 31.25
+ss_hot   10.32  -31.63 to 30.32
+ff_cold  10.67  -32.53 to 31.52
+sf_hot   10.83  -33.02 to 31.96
+ff_hot   13.76  -41.60 to 40.98
+fs_hot   49.67  -148.2 to 149.8
+=======  =====  ===============
+
+The offset fails at ff_hot and fs_hot, where the fast pMOS raise both latch nodes to about
+0.45 V within 8 ns of the rising CLK edge, before the latch nMOS has split them. Both tap
+buffers then fire on the common-mode rise, each opens the other side's window switch, and the
+input pair is cut off with the nodes 16 mV (ff_hot) or 2 mV (fs_hot) apart for a 10 mV input,
+so the mismatch of the latch and the buffers decides. At tt the nodes have split by about 70 mV
+before either buffer fires. These waveforms come from the 10 mV cycles of the decide runs of
+build/so-37 at tt, ff_hot and fs_hot, rerun with the inner nodes written out.
 
 The missed corners fail for two reasons. At tt_cold, ss_cold and sf_cold the latch regenerates
 too slowly at 0.6 V (sizing study, Section 5.4). At fs_cold the junction schematic decides, but

@@ -91,13 +91,15 @@ the model at tt 27 C for both input pairs (nMOS at L = 0.15 um, pMOS at L = 0.35
 differences of 1, 10 and 100 mV and input-pair widths of 0.5 to 8 um.
 
 Every point that resolves in both agrees within the factor of 2 of kauprim architecture,
-Section 5. The nMOS pair is predicted 1.06 to 1.49 times too slow, because the transient builds
-a larger early imbalance while the nodes recover from the reset feedthrough than the model's
-integral of the input current does. The pMOS pair is predicted 0.65 to 0.77 times too fast. The
-pMOS pair at 8 um never splits by VDD/2 at 1 and 10 mV in either, because the input device holds
-the losing node up against the 1 um latch nMOS. One point is a listed miss. At 4 um and 1 mV the
-model's settled split lies 1 mV under VDD/2, so it counts no decision, while the transient
-settles just above VDD/2 after 26.4 ns. The comparison is run by
+Section 5. The comparison runs on the model's own core, which has no window switches, equaliser,
+switch-gate inverters or the block's clock path, so it does not show the factor of 2 for the
+block as built. The nMOS pair is predicted 1.06 to 1.49 times too slow, because the transient
+builds a larger early imbalance while the nodes recover from the reset feedthrough than the
+model's integral of the input current does. The pMOS pair is predicted 0.65 to 0.77 times too
+fast. The pMOS pair at 8 um never splits by VDD/2 at 1 and 10 mV in either, because the input
+device holds the losing node up against the 1 um latch nMOS. One point is a listed miss. At 4 um
+and 1 mV the model's settled split lies 1 mV under VDD/2, so it counts no decision, while the
+transient settles just above VDD/2 after 26.4 ns. The comparison is run by
 test_latch_time_within_factor_of_two in tests/test_sizing.py.
 
 test_latch_time_against_hand_calculation compares one point with a hand calculation written out

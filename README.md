@@ -2,12 +2,15 @@
 
 kauprim is a Python 3.11 library of SKY130 layout primitives and the phase sampler built from
 them. The sampler is a window core after the modified sense-amplifier flip-flop of the
-deep-subthreshold frequency-to-digital converter literature, followed by tapped buffers and a NOR
-SR latch, and runs from 0.6 V with nfet_01v8_lvt and pfet_01v8_lvt devices. Its pMOS input pair
-reaches the latch nodes through switches that the opposite buffer opens once the decision is
-taken (sizing study, Section 6). Schematics are drawn in xschem. The core devices are finger
-rows of the library's primitives that share their drains, the clock inverter's device cells
-come from Magic's sky130 generators, and the cell is placed and wired in klayout.db.
+deep-subthreshold frequency-to-digital converter literature, followed by tapped buffers and a
+NOR SR latch, and runs from 0.6 V with nfet_01v8_lvt and pfet_01v8_lvt devices. Its pMOS input
+pair reaches the latch nodes through switches that the opposite buffer opens once the decision
+is taken (sizing study, Section 6). The met rows hold at 0.6 V only. 5 % less supply fails the
+10 mV decision at tt and sf_hot, and 5 % more puts the kickback over 20 mV at fs_hot. The inputs
+must sit at VDD/2, because a higher common mode slows the decision, which fails at tt and sf_hot
+with the inputs at 0.4 V (results, Section 1). Schematics are drawn in xschem. The core devices
+are finger rows of the library's primitives that share their drains, the clock inverter's device
+cells come from Magic's sky130 generators, and the cell is placed and wired in klayout.db.
 
 ## 1. Commands
 

@@ -56,14 +56,14 @@ bench gives no supply figure for it, and the supply row fails at that corner. Th
 offset_extra_turns holds extra_turns at zero on every mismatch sample, because the trip nearest
 zero hides a band of inverted decisions at large inputs.
 
-The corners set vcm_frac to 0.5, so the inputs sit at VDD/2, and the met rows hold at 0.6 V and
-VDD/2 only. With 5 % less supply (0.57 V) the 10 mV decision fails at tt (10 errors in 50
-cycles) and sf_hot (20), and with 5 % more (0.63 V) the kickback at fs_hot is 24.97 mV, over its
-20 mV limit. The inputs must sit at VDD/2. A higher common mode slows the decision, which takes
-45.04 ns at tt with the inputs at 0.33 V against 40.57 ns at 0.3 V, and with the inputs at
-0.4 V the decision fails at tt (18 errors) and sf_hot (20). These figures come from ``signoff
-sim signoff/phase_sampler.toml`` on the extracted compact layout, decide with ``--at vdd=0.57``,
-``--at vcm_frac=0.55`` and ``--at vcm_frac=0.6667`` and kickback with ``--at vdd=0.63``.
+The corners set vcm_frac to 0.5, and the met rows hold at 0.6 V only, with the inputs at VDD/2,
+where they must sit. With 5 % less supply (0.57 V) the 10 mV decision fails at tt (10 errors in
+50 cycles) and sf_hot (20), and with 5 % more (0.63 V) the kickback at fs_hot is 24.97 mV, over
+its 20 mV limit. A higher common mode slows the decision, which takes 45.04 ns at tt with the
+inputs at 0.33 V against 40.57 ns at 0.3 V, and with the inputs at 0.4 V the decision fails at
+tt (18 errors) and sf_hot (20). These figures come from ``signoff sim signoff/phase_sampler.toml``
+on the extracted compact layout, decide with ``--at vdd=0.57``, ``--at vcm_frac=0.55`` and
+``--at vcm_frac=0.6667`` and kickback with ``--at vdd=0.63``.
 
 ------------------------------------------------------------------
 2. Figures of the compact layout
@@ -106,8 +106,8 @@ supply_current_met holds, and 2.409 uA at fs_hot, over the 2 uA limit
 and QB miss all 20 toggles while 0.030 uA (sf_cold) to 0.358 uA (tt_cold) is drawn. Every one
 of the 40 offset samples trips (unresolved = 0).
 
-The offset is 10.39 mV sigma with a spread of -31.72 to +30.63 mV, against 11.43 mV and -34.61
-to +33.95 mV on the window layout. MEQS is still drawn as two mirrored 0.5/0.5 um halves.
+At tt the offset is smaller than on the window layout, which gave 11.43 mV sigma and a spread
+of -34.61 to +33.95 mV. MEQS is still drawn as two mirrored 0.5/0.5 um halves.
 
 The offset rows hold wherever the block decides, so the same 40 seeds were run at the seven
 corners where it decides. The table below gives the sigma and the spread (mean minus and plus
